@@ -1,0 +1,32 @@
+* bhinna_pixel latency: twofold step at 1 nA
+.param ratio=2
+.include $ROOT/cells/pixel.spice
+.include $ROOT/cells/bhinna_pixel.spice
+.include $ROOT/bench/bias.inc
+.include $ROOT/bench/ack.inc
+.include $ROOT/bench/rig.inc
+
+* sequencer outputs: biases on at 1 us, hold released at 20 us
+Ven_src en_src 0 pwl(0 0 1u 0 1.005u {vdd_logic})
+Ren en_src en_in 10k
+Xen_drv bias_en en_in vddl 0 sg13g2_buf_1
+Vhold_src hold_src 0 pwl(0 0 20u 0 20.005u {vdd_logic})
+Rhold hold_src hold_in 10k
+Xhold_drv hold_n hold_in vddl 0 sg13g2_buf_1
+Vack_en ack_en 0 {vdd}
+
+* photodiode, step of ratio at 60 us with a 1 us edge
+Vph_meter pd ph 0
+Iph ph 0 pwl(0 1n 60u 1n 61u {ratio*1n})
+Cpd pd 0 30f
+
+.control
+tran 50n 180u
+set wr_singlescale
+set wr_vecnames
+let iph = i(Vph_meter)
+let req_on = v(req_on)
+let req_off = v(req_off)
+wrdata latency.txt iph req_on req_off
+.endc
+.end

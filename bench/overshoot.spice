@@ -1,0 +1,45 @@
+* Photoreceptor step response: twofold rise and fall at iph, follower loaded by the change amplifier
+.param iph=1n
+* the loop slows as 1/iph below 1 nA, so each segment stretches with it
+.param seg={40u*max(1, 1n/iph)}
+.include $ROOT/bench/bias.inc
+
+* supplies and biases
+Vdd vdd 0 {vdd}
+Vddp vddp 0 {vdd}
+Xcur vddp 0 ib_pr ib_cas ib_sf ib_diff ib_on ib_off ib_refr bias_currents
+Ven en 0 {vdd}
+Ven_b en_b 0 0
+Xbias vddp 0 en en_b ib_pr ib_cas ib_sf ib_diff ib_on ib_off ib_refr
++ vb_pr vb_cas vb_sf vb_diff vb_on vb_off vb_refr bias_switch
+
+* photodiode: rise at one segment, fall at two, 1 us edges
+Vph_meter pd ph 0
+Iph ph 0 pwl(0 {iph} {seg} {iph} {seg+1u} {2*iph} {2*seg} {2*iph} {2*seg+1u} {iph})
+Cpd pd 0 30f
+
+* photoreceptor and follower, loaded by the change amplifier held in reset and its comparators
+Xpr vdd 0 pd vpr vb_pr vb_cas photoreceptor
+Xsf vdd 0 vpr vsf vb_sf source_follower
+Vrst rst_src 0 0
+Rrst rst_src rst_b 100k
+Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
+Xon vdd 0 vdiff on vb_on comparator
+Xoff vdd 0 vdiff off_b vb_off comparator
+
+* wire loads as in the pixel
+XCw_pd pd 0 cparasitic c=2f
+XCw_vpr vpr 0 cparasitic c=1f
+XCw_vsf vsf 0 cparasitic c=1f
+XCw_vdiff vdiff 0 cparasitic c=1.5f
+
+.tran {seg/400} {3*seg}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let iph = i(Vph_meter)
+let vpr = v(vpr)
+wrdata overshoot.txt iph vpr
+.endc
+.end

@@ -1,0 +1,8 @@
+* bhinna-pixel source follower
+.subckt source_follower vdd vss vpr vsf vb_sf
+
+* follower drives the 106 fF of C1 with a 0.2 us time constant at 20 nA
+XMfol vdd vpr vsf vss sg13_hv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* sink, same size as its bias diode so ib_sf copies 1:1
+XMsink vsf vb_sf vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends source_follower
