@@ -1,10 +1,15 @@
 # bhinna-pixel build
 IVERILOG ?= iverilog
+TCLSH    ?= tclsh
+SIGNOFF  ?= signoff
 BUILD    := build
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH    ?= function
+CORNER   ?= tt
 
-.PHONY: all rtl clean
+.PHONY: all rtl main sim test test-tcl signoff clean
 
-all: rtl
+all: rtl main
 
 # Icarus image of the sequencer, loaded by ngspice's d_cosim
 rtl: $(BUILD)/sequencer.vvp
@@ -15,5 +20,24 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# main job: the whole circuit with the sequencer at the typical corner
+main: rtl
+	$(SIGNOFF) sim signoff/bhinna_pixel.toml function --corner tt
+
+# one bench at one corner, nominal only
+sim: rtl
+	$(SIGNOFF) sim signoff/bhinna_pixel.toml $(BENCH) --corner $(CORNER) --samples 0
+
+test: test-tcl signoff
+
+test-tcl:
+	$(TCLSH) tests/all.tcl
+
+# every configuration, whole
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
 clean:
-	rm -f $(BUILD)/sequencer.vvp
+	rm -rf $(BUILD)

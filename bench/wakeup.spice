@@ -34,5 +34,15 @@ let hold = v(xdut.hold)
 let req_on = v(req_on)
 let req_off = v(req_off)
 wrdata wakeup.txt wake hold req_on req_off
+
+* comparators and requests 64 us after arming
+meas tran on_v find v(xdut.xpix.on) at=100u
+meas tran off_b_v find v(xdut.xpix.off_b) at=100u
+meas tran req_on_v find v(req_on) at=100u
+meas tran req_off_v find v(req_off) at=100u
+echo "on_v = $&on_v"
+echo "off_b_v = $&off_b_v"
+echo "req_on_v = $&req_on_v"
+echo "req_off_v = $&req_off_v"
 .endc
 .end

@@ -1,0 +1,480 @@
+# Figures of the pixel benches, from their wrdata records
+
+source [file join [file dirname [file normalize [info script]]] waves.tcl]
+
+namespace eval measure {
+    variable us 1e-6
+
+    # plateau tolerances, relative to the plateau level
+    variable iph_rel 1e-3
+    variable vsf_rel 2e-4
+}
+
+# Settings and records
+
+proc measure::Positive {name value} {
+    if {![waves::is_number $value] || $value <= 0} {
+        error "$name must be a positive number, not \"$value\""
+    }
+}
+
+# Reads a record and checks that it has the columns named
+proc measure::Load {path names} {
+    set wave [waves::read $path]
+    set record [dict create path $path]
+    foreach name $names {
+        dict set record $name [waves::column $wave $name]
+    }
+    return $record
+}
+
+proc measure::Us {t} {
+    return [format %.3f [expr {$t / $measure::us}]]
+}
+
+# Fails when a window that a figure needs runs past the end of the record
+proc measure::Within {record t what} {
+    set end [lindex [dict get $record time] end]
+    if {$t > $end} {
+        error "$what needs the record to [Us $t] us, but\
+            [file tail [dict get $record path]] ends at [Us $end] us"
+    }
+}
+
+proc measure::Rises {record name level} {
+    return [waves::crossings [dict get $record time] [dict get $record $name] $level rise]
+}
+
+proc measure::Falls {record name level} {
+    return [waves::crossings [dict get $record time] [dict get $record $name] $level fall]
+}
+
+proc measure::At {record name t} {
+    return [waves::at [dict get $record time] [dict get $record $name] $t]
+}
+
+# The decks write the photocurrent into the photodiode as positive
+proc measure::Photocurrent {record} {
+    set reset [lindex [dict get $record iph] 0]
+    if {$reset <= 0} {
+        error "the photocurrent at the start is $reset A in\
+            [file tail [dict get $record path]], not positive"
+    }
+    return $reset
+}
+
+proc measure::First {list after} {
+    foreach t $list {
+        if {$t >= $after} {
+            return $t
+        }
+    }
+    return ""
+}
+
+# Threshold: contrast at the first request of each ramp
+
+proc measure::threshold {up_path down_path vdd} {
+    Positive vdd $vdd
+    set up [Load $up_path {time iph req_on}]
+    set down [Load $down_path {time iph req_off}]
+    set on [RatioAtRequest $up req_on [expr {$vdd / 2.0}]]
+    set off [RatioAtRequest $down req_off [expr {$vdd / 2.0}]]
+    return [dict create \
+        on_pct [expr {100.0 * ($on - 1.0)}] \
+        off_pct [expr {100.0 * (1.0 - $off)}]]
+}
+
+# Photocurrent at the request's first rise, over the photocurrent at reset
+proc measure::RatioAtRequest {record request level} {
+    set rises [Rises $record $request $level]
+    if {![llength $rises]} {
+        error "$request never rises in [file tail [dict get $record path]]"
+    }
+    set reset [Photocurrent $record]
+    return [expr {[At $record iph [lindex $rises 0]] / $reset}]
+}
+
+# Latency: first request of the right polarity after a photocurrent step
+
+proc measure::latency {path vdd ratio} {
+    variable us
+    variable iph_rel
+    Positive vdd $vdd
+    if {![waves::is_number $ratio] || $ratio <= 0 || $ratio == 1} {
+        error "the step ratio must be a positive number other than 1, not \"$ratio\""
+    }
+    if {$ratio > 1} {
+        lassign {req_on req_off 1} right other direction
+    } else {
+        lassign {req_off req_on -1} right other direction
+    }
+    set record [Load $path {time iph req_on req_off}]
+    set times [dict get $record time]
+    set level [expr {$vdd / 2.0}]
+    Photocurrent $record
+
+    set edges [waves::plateau_edges $times [dict get $record iph] $iph_rel]
+    if {![llength $edges]} {
+        error "the photocurrent has no step"
+    }
+    lassign [lindex $edges 0] edge edge_direction
+    if {$edge_direction != $direction} {
+        set kinds {-1 fall 1 rise}
+        error "the photocurrent step at [Us $edge] us is a\
+            [dict get $kinds $edge_direction], but the ratio $ratio asks for a\
+            [dict get $kinds $direction]"
+    }
+
+    set requests [waves::within [Rises $record $right $level] $edge [lindex $times end]]
+    if {![llength $requests]} {
+        error "no $right request follows the step at [Us $edge] us"
+    }
+    set first [lindex $requests 0]
+    set window [expr {$first + 50 * $us}]
+    Within $record $window "counting wrong requests for 50 us after the first"
+    set wrong [waves::within [Rises $record $other $level] $edge $window]
+
+    return [dict create \
+        first_us [expr {($first - $edge) / $us}] \
+        wrong [llength $wrong] \
+        requests [llength $requests]]
+}
+
+# Overshoot: photoreceptor response to a rise and a fall of the photocurrent
+
+proc measure::overshoot {path} {
+    variable iph_rel
+    set record [Load $path {time iph vpr}]
+    set times [dict get $record time]
+    set vpr [dict get $record vpr]
+
+    set edges [waves::plateau_edges $times [dict get $record iph] $iph_rel]
+    if {[llength $edges] != 2} {
+        error "the photocurrent has [llength $edges] steps, the bench needs\
+            exactly two (a rise and a fall back)"
+    }
+
+    set figures [dict create]
+    foreach edge $edges next [list [lindex $edges 1 0] ""] name {first_pct second_pct} {
+        set start [lindex $edge 0]
+        if {$next eq ""} {
+            set stop [lindex $times end]
+        } else {
+            set stop [LastBefore $times $next]
+        }
+        dict set figures $name [StepOvershoot $times $vpr $start $stop vpr]
+    }
+    dict set figures pct [expr {max([dict get $figures first_pct], [dict get $figures second_pct])}]
+    return $figures
+}
+
+# Time of the last row before t
+proc measure::LastBefore {times t} {
+    set index [lsearch -sorted -real -increasing -bisect $times $t]
+    while {$index > 0 && [lindex $times $index] >= $t} {
+        incr index -1
+    }
+    return [lindex $times $index]
+}
+
+# Overshoot in percent of a response from start to stop, beyond its final
+# value and in the direction of its change
+proc measure::StepOvershoot {times values start stop name} {
+    set initial [waves::at $times $values $start]
+    set final [waves::at $times $values $stop]
+    if {$final == $initial} {
+        error "$name does not move after the step at [Us $start] us"
+    }
+    set peak [waves::extreme $times $values $start $stop \
+        [expr {$final > $initial ? "max" : "min"}]]
+
+    # no overshoot on a fall would otherwise come out as -0.0
+    return [expr {100.0 * ($peak - $final) / ($final - $initial) + 0.0}]
+}
+
+# Change amplifier: offset at the reset release, then a small step on vsf
+
+proc measure::change_amp {path vdd} {
+    variable vsf_rel
+    Positive vdd $vdd
+    set record [Load $path {time vdiff rst_b vsf}]
+    set times [dict get $record time]
+    set vdiff [dict get $record vdiff]
+
+    # release
+    set open [expr {0.1 * $vdd}]
+    set index [lsearch -exact [lmap v [dict get $record rst_b] {expr {$v > $open}}] 1]
+    if {$index < 0} {
+        error "rst_b never rises above 10% of vdd, so the reset is never released"
+    }
+    if {$index == 0} {
+        error "rst_b is already above 10% of vdd at the start, so the record\
+            has no level before the release"
+    }
+    set release [lindex $times $index-1]
+    set before [lindex $vdiff $index-1]
+
+    # The release can kick vsf through C1, and a kick that settles back
+    # is an edge with no change. We take the largest change after the
+    # release as the step, and a change under ten bands as none.
+    set step ""
+    set change 0.0
+    foreach candidate [waves::plateau_steps $times [dict get $record vsf] $vsf_rel] {
+        if {[dict get $candidate start] < $release} {
+            continue
+        }
+        set size [expr {abs([dict get $candidate final] - [dict get $candidate initial])}]
+        if {$size > $change} {
+            set step $candidate
+            set change $size
+        }
+    }
+    if {$step eq ""
+            || $change < 10 * $vsf_rel * abs([dict get $step initial])} {
+        error "vsf has no step after the reset release at [Us $release] us"
+    }
+    set start [dict get $step start]
+    set after [waves::at $times $vdiff $start]
+
+    return [dict create \
+        overshoot_pct [StepOvershoot $times $vdiff $start [lindex $times end] vdiff] \
+        release_mv [expr {1000.0 * ($after - $before)}]]
+}
+
+# Wake-up: from the wake request to the pixel's hold release
+
+proc measure::wakeup {path vdd vdd_logic} {
+    variable us
+    Positive vdd $vdd
+    Positive vdd_logic $vdd_logic
+    set record [Load $path {time wake hold req_on req_off}]
+    set level [expr {$vdd / 2.0}]
+
+    set wake [lindex [Rises $record wake [expr {$vdd_logic / 2.0}]] 0]
+    if {$wake eq ""} {
+        error "wake never rises"
+    }
+    set armed [First [Falls $record hold $level] $wake]
+    if {$armed eq ""} {
+        error "hold never falls after wake rose at [Us $wake] us"
+    }
+    set window [expr {$armed + 50 * $us}]
+    Within $record $window "counting requests for 50 us after arming"
+
+    # A request already high when hold falls rose while held, and counts too.
+    set spurious 0
+    foreach request {req_on req_off} {
+        incr spurious [llength [waves::within [Rises $record $request $level] $armed $window]]
+        if {[At $record $request $armed] >= $level} {
+            incr spurious
+        }
+    }
+    return [dict create armed_us [expr {($armed - $wake) / $us}] spurious $spurious]
+}
+
+# Function: the whole circuit through wake, arming, steps, handshakes, a
+# wake drop and power-down. Each finding is a rule, a time and a text.
+
+proc measure::function {path vdd vdd_logic} {
+    variable us
+    variable iph_rel
+    Positive vdd $vdd
+    Positive vdd_logic $vdd_logic
+    set record [Load $path {time wake hold ack req_on req_off iph ivdd}]
+    set times [dict get $record time]
+    set end [lindex $times end]
+    set high [expr {$vdd / 2.0}]
+    set logic [expr {$vdd_logic / 2.0}]
+    Photocurrent $record
+
+    set wake_rises [Rises $record wake $logic]
+    set wake_falls [Falls $record wake $logic]
+    set hold_falls [Falls $record hold $high]
+    set ack_rises [Rises $record ack $high]
+    foreach request {req_on req_off} {
+        set rises($request) [Rises $record $request $high]
+        set falls($request) [Falls $record $request $high]
+    }
+    set steps [waves::plateau_steps $times [dict get $record iph] $iph_rel]
+    set findings {}
+
+    # E1 no arming
+    foreach rise $wake_rises {
+        set fall [First $wake_falls $rise]
+        if {$fall ne "" && $fall - $rise < 100 * $us} {
+            continue
+        }
+        set check [expr {$rise + 100 * $us}]
+        Within $record $check "E1 (wake high for 100 us from [Us $rise] us)"
+        if {[At $record hold $check] > $high} {
+            lappend findings [list E1 $check "no arming: hold still high 100 us\
+                after wake rose at [Us $rise] us"]
+        }
+    }
+
+    # E2 request while held
+    foreach fall $hold_falls {
+        Within $record [expr {$fall + 50 * $us}] "E2 (50 us after hold fell at [Us $fall] us)"
+    }
+    foreach request {req_on req_off} {
+        foreach rise $rises($request) {
+            if {[At $record hold $rise] > $high} {
+                lappend findings [list E2 $rise "request while held: $request rose\
+                    with hold high"]
+                continue
+            }
+            foreach fall $hold_falls {
+                if {$rise >= $fall && $rise <= $fall + 50 * $us} {
+                    lappend findings [list E2 $rise "request while held: $request rose\
+                        [Us [expr {$rise - $fall}]] us after hold fell"]
+                    break
+                }
+            }
+        }
+    }
+
+    # E3 missed or wrong event
+    foreach step $steps {
+        set start [dict get $step start]
+        set initial [dict get $step initial]
+        set final [dict get $step final]
+        if {$final > $initial && $final >= 1.5 * $initial} {
+            lassign {req_on req_off rise} right other kind
+        } elseif {$final < $initial && 1.5 * $final <= $initial} {
+            lassign {req_off req_on fall} right other kind
+        } else {
+            continue
+        }
+        if {[At $record hold $start] > $high} {
+            continue
+        }
+        Within $record [expr {$start + 20 * $us}] "E3 (20 us after the $kind at [Us $start] us)"
+        set first [lindex [waves::within $rises($right) $start [expr {$start + 20 * $us}]] 0]
+        if {$first eq ""} {
+            lappend findings [list E3 $start "missed event: no $right within 20 us\
+                of the photocurrent $kind"]
+            set stop [expr {$start + 70 * $us}]
+        } else {
+            set stop [expr {$first + 50 * $us}]
+        }
+        Within $record $stop "E3 (wrong requests after the $kind at [Us $start] us)"
+        foreach rise [waves::within $rises($other) $start $stop] {
+            lappend findings [list E3 $rise "wrong event: $other after the photocurrent\
+                $kind at [Us $start] us"]
+        }
+    }
+
+    # E4 request stuck
+    foreach ack $ack_rises {
+        set stop [expr {$ack + 2 * $us}]
+        Within $record $stop "E4 (2 us after ack rose at [Us $ack] us)"
+        foreach request {req_on req_off} {
+            if {[At $record $request $ack] <= $high} {
+                continue
+            }
+            set cleared 0
+            foreach fall [waves::within $falls($request) $ack $stop] {
+                if {$fall > $ack} {
+                    set cleared 1
+                }
+            }
+            if {!$cleared} {
+                lappend findings [list E4 $ack "request stuck: $request still high\
+                    2 us after ack rose"]
+            }
+        }
+    }
+
+    # E5 request after a wake drop
+    foreach fall $wake_falls {
+        set rise [First $wake_rises $fall]
+        if {$rise eq ""} {
+            Within $record [expr {$fall + $us}] "E5 (telling a wake drop at [Us $fall] us)"
+            continue
+        }
+        if {$rise - $fall >= $us} {
+            continue
+        }
+        set stop $end
+        foreach step $steps {
+            if {[dict get $step start] > $fall} {
+                set stop [dict get $step start]
+                break
+            }
+        }
+        foreach request {req_on req_off} {
+            foreach t [waves::within $rises($request) $fall $stop] {
+                lappend findings [list E5 $t "request after a wake drop: $request,\
+                    the drop at [Us $fall] us"]
+            }
+        }
+    }
+
+    # E6 no power-down
+    foreach fall $wake_falls {
+        set rise [First $wake_rises $fall]
+        if {$rise ne "" && $rise - $fall < 12 * $us} {
+            continue
+        }
+        Within $record [expr {$fall + 12 * $us}] "E6 (wake low for 12 us from [Us $fall] us)"
+        set current [waves::mean $times [dict get $record ivdd] \
+            [expr {$fall + 10 * $us}] [expr {$fall + 11 * $us}]]
+        if {$current >= 10e-9} {
+            lappend findings [list E6 [expr {$fall + 10 * $us}] "no power-down:\
+                [format %.3g [expr {$current * 1e9}]] nA from vdd after wake fell\
+                at [Us $fall] us"]
+        }
+    }
+
+    set findings [lsort -real -index 1 $findings]
+    return [dict create errors [llength $findings] findings $findings]
+}
+
+# Post scripts
+
+# A setting from the environment that must be a number
+proc measure::setting {name} {
+    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
+        error "$name is not set"
+    }
+    set value [string trim $::env($name)]
+    if {![waves::is_number $value]} {
+        error "$name is not a number: \"$value\""
+    }
+    return $value
+}
+
+# The run's folder, where the deck wrote its records
+proc measure::folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    if {![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR $::env(SIGNOFF_DIR) is not a folder"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+proc measure::print {figures names} {
+    foreach name $names {
+        set value [dict get $figures $name]
+        if {$value == 0} {
+            set value 0
+        }
+        if {[string is entier -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts "$name = [format %.6g $value]"
+        }
+    }
+}
+
+# Runs a post script's body. A figure that cannot be made fails the run,
+# with the reason on stderr.
+proc measure::post {bench body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+}

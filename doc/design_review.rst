@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed by working concrete cases through it before the circuit was designed. The table keeps each fault that was shown, with its severity, the fix and the test or run that covers it now. A second review added R2-1 and R2-2. A run named "not run yet" is part of the specification that has not been built, and it is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - The reset switch is PMOS, because an NMOS gated at vdd has only about 0.55 V of drive at the reset level. Its release charge lowers vdiff toward ON. Uncorrected it is tens of millivolts, and at ff_cold a 15 mV spread already pulls the ON threshold under 15%.
+     - blocks threshold_on
+     - The switch is released by the slow rst_b edge of the refractory node, a half-width dummy on the floating node takes up most of what is left, and the rest is folded into I_on. The dummy's drive was tuned by scratch runs (see the note on the release dummy).
+     - change_amp bench prints release_mv at every corner. Threshold rows at every corner.
+   * - DR-2
+     - The OFF comparator rests high and falls on OFF. Taken as active high, req_off would rise as soon as hold falls.
+     - blocks wakeup_spurious, wrong_polarity, function
+     - off_b is active low, and the reset switch inverts it before the hold gate. The trip directions are written into the comparator's description.
+     - wakeup and function benches at every corner print spurious requests and errors after arming. A separate operating-point listing of both comparators after arming is not run yet.
+   * - DR-3
+     - Both shifters power up with out low. If hold came from out, a 3.3 V rail that ramps before vddl would leave the requests ungated.
+     - blocks startup
+     - The sequencer drives hold_n, and hold is the complement output of its shifter. vdd and vddp ramp together. rst_n stays low until both supplies are valid.
+     - startup bench, both supply orders, at every corner and both ends of both supplies.
+   * - DR-4
+     - At ss, 0 C, vdd 3.6 V and vddl 1.08 V the shifter's PMOS pair is strongest and its pull-downs weakest. Pull-downs sized at 3.0 V would fail there.
+     - degrades margin
+     - Pull-downs are sized with at least twice the strength needed to flip the pair at that point.
+     - startup row with its ``at`` conditions, which also switches both shifters after the ramps (R2-1).
+   * - DR-5
+     - A 0.4 us wake drop between clock edges, with outputs that change at once, would close the switch on an unbiased amplifier and re-arm with no count. The result is a burst of false ON requests.
+     - degrades margin
+     - wake passes two flip-flops, both outputs come from registers, and a sampled low clears the sequence.
+     - function bench, whose 0.4 us drop spans a clock edge, so the sequencer clears and re-arms. The sequencer bench with 0.3, 1 and 1.5 us drops is not run yet.
+   * - DR-6
+     - A count of 0 releases hold while the bias lines settle. A decrement ahead of the zero test turns 0 into 256 cycles. A count changed mid-run can wrap.
+     - degrades margin
+     - The count is loaded once at wake and raised to 8 when smaller, and the zero test comes before the decrement.
+     - Sequencer bench with counts 0, 1, 8, 32, 95 and 255, and the least-count wakeup at ss_hot, not run yet.
+   * - DR-7
+     - The OFF output falls on its small sink, so the OFF delay is a few microseconds. On a fast ramp that delay reads as a higher threshold, and a slow ramp costs CPU time.
+     - degrades margin, CI time
+     - ON and OFF delays are budgeted apart. The threshold ramp has a 1 ms time constant, which keeps the ramp error under 0.2% contrast at 4 us of delay.
+     - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates is not run yet.
+   * - DR-8
+     - Counted in contrast rather than ln units, the mismatch budget left a 30-sample estimate near the 4.5% limit.
+     - degrades margin
+     - Comparator and amplifier PMOS at 4 um2, all three sinks at 12 um2.
+     - mismatch_on and mismatch_off at tt and ss_cold, 30 samples. The 300-sample run is not run yet.
+   * - DR-9
+     - With one unit of Cc the photoreceptor's damping falls to about 0.5 at 10 to 20 nA.
+     - degrades margin
+     - Cc is two units.
+     - overshoot at 1 and 10 nA at every corner, and at 10 pA, 100 pA and 30 nA recorded. The phase margin at 20 nA from .ac is not run yet.
+   * - DR-10
+     - Ratios from the formula ignore finite gain, the amplifier's capacitance beside C2 and the comparator's slewing, and put the ON threshold near the top of its window.
+     - blocks threshold_on
+     - I_on and I_off come from the threshold bench at tt (51 nA and 6.4 nA against 20 nA).
+     - threshold rows at every corner.
+   * - R2-1
+     - The start-up row ran the hardest shifter corner only while the sequencer held its outputs low, so no pull-down ever had to flip the pair there.
+     - blocks startup at ss with vdd 3.6 V
+     - After each supply ramp the start-up bench drives bias_en and hold_n high and low again. A missing or late change of en or hold counts as a glitch.
+     - startup row at every corner and both ends of both supplies.
+   * - R2-2
+     - A request can fall before its acknowledge, either when hold rises or when the light turns back near the threshold. A user that lowers ack only on the request's falling edge then keeps ack high, and the reset switch stays closed.
+     - degrades function
+     - The interface rule says a request may fall before ack, and ack must return low whenever both requests are low. The bench's acknowledge follows that rule.
+     - function bench, with a power-down between an ON request and its withheld ack, then a wake and an OFF event.
