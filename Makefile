@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= function
 CORNER   ?= tt
 
-.PHONY: all rtl main sim test test-tcl signoff clean
+.PHONY: all rtl main sim test test-tcl signoff plots clean
 
 all: rtl main
 
@@ -38,6 +38,13 @@ signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# datasheet plots from the tt runs (needs gnuplot)
+plots: rtl
+	$(SIGNOFF) sim signoff/bhinna_pixel.toml function --corner tt
+	$(SIGNOFF) sim signoff/bhinna_pixel.toml threshold --corner tt --samples 0
+	gnuplot -e "function_run='$(BUILD)/signoff/bhinna_pixel.sim.function/spec/function/tt/function.txt'; \
+	  threshold_run='$(BUILD)/signoff/bhinna_pixel.sim.threshold/spec/threshold/tt'; out='doc/plots'" doc/plots/plots.gp
 
 clean:
 	rm -rf $(BUILD)

@@ -16,3 +16,11 @@ Cwire_off req_off 0 50f
 
 Xdut vdd vddp vddl 0 pd ib_pr ib_cas ib_sf ib_diff ib_on ib_off ib_refr
 + bias_en hold_n ack req_on req_off bhinna_pixel
+
+* power-down start
+* With the amplifier's sink off, vdiff and the floating node are held only by
+* leakage through the diode-connected amplifier, and ngspice finds no operating
+* point. The node is held at its power-down level for the operating point alone
+* and released at t = 0. The cascode node, between two devices that are both
+* off, is given its power-down level the same way.
+.ic v(xdut.xpix.vdiff)={vdd-0.4} v(xdut.xpix.xpr.ncas)=0

@@ -26,14 +26,14 @@ XMsink vdiff vb_diff vss vss sg13_hv_nmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u p
 XMrst float rst_b vdiff vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * injection control
-* The dummy is turned on by rst while rst_b is still low on its slow edge, so the
-* amplifier resupplies most of the dummy's channel charge through the closed
-* switch. What is left cancels the switch's overlap charge. Moving the inverter's
-* trip point moves the release step by about 1 mV per 50 mV of trip point:
-* keep these sizes together.
+* The dummy is turned fully on by rst long before the slow rst_b edge opens the
+* switch, so the amplifier resupplies its channel charge through the switch.
+* From then on it halves the switch's release step at every corner. A trip
+* point near the switch's own turn-off made the step swing with process and
+* supply instead.
 * half the switch's width, both ends on the floating node
 XMdum float rst float vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* trip point near 1.3 V, below the 2.1 V at which the switch opens
+* strong pull-down: trips below 1 V, well under the 1.8 V at which the switch opens at 3.0 V
 XMinvp rst rst_b vdd vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMinvn rst rst_b vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMinvn rst rst_b vss vss sg13_hv_nmos w=3u l=0.45u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 .ends change_amp

@@ -16,4 +16,11 @@ XMfb vdd vpr pd vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * compensation, two units (about 21 fF), top plate on pd
 XCc1 pd vpr cap_cmim w=2.6u l=2.6u
 XCc2 pd vpr cap_cmim w=2.6u l=2.6u
+
+* power-down level
+* vb_cas is clamped to 0 while the biases are off, so this PMOS holds vpr near
+* its working level and pd just below it, and the loop wakes from there. In
+* operation its gate sits at least 0.2 V below vpr, against a body-raised
+* threshold near 1 V, and it is off. Narrow and long for least load on vpr.
+XMpdn vss vb_cas vpr vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends photoreceptor

@@ -15,13 +15,13 @@ The plan was reviewed by working concrete cases through it before the circuit wa
    * - DR-1
      - The reset switch is PMOS, because an NMOS gated at vdd has only about 0.55 V of drive at the reset level. Its release charge lowers vdiff toward ON. Uncorrected it is tens of millivolts, and at ff_cold a 15 mV spread already pulls the ON threshold under 15%.
      - blocks threshold_on
-     - The switch is released by the slow rst_b edge of the refractory node, a half-width dummy on the floating node takes up most of what is left, and the rest is folded into I_on. The dummy's drive was tuned by scratch runs (see the note on the release dummy).
+     - The switch is released by the slow rst_b edge of the refractory node. A half-width dummy on the floating node is turned fully on early in that edge and halves the step at every corner (about -10 mV, 2.3 mV spread). The rest is folded into I_on. The two attempts are in the note on the release step.
      - change_amp bench prints release_mv at every corner. Threshold rows at every corner.
    * - DR-2
      - The OFF comparator rests high and falls on OFF. Taken as active high, req_off would rise as soon as hold falls.
      - blocks wakeup_spurious, wrong_polarity, function
      - off_b is active low, and the reset switch inverts it before the hold gate. The trip directions are written into the comparator's description.
-     - wakeup and function benches at every corner print spurious requests and errors after arming. A separate operating-point listing of both comparators after arming is not run yet.
+     - The wakeup bench prints on, off_b, req_on and req_off 64 us after arming (on_v, off_b_v, req_on_v, req_off_v) at every corner, and its spurious count. The function bench counts errors at every corner.
    * - DR-3
      - Both shifters power up with out low. If hold came from out, a 3.3 V rail that ramps before vddl would leave the requests ungated.
      - blocks startup
@@ -60,7 +60,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
    * - DR-10
      - Ratios from the formula ignore finite gain, the amplifier's capacitance beside C2 and the comparator's slewing, and put the ON threshold near the top of its window.
      - blocks threshold_on
-     - I_on and I_off come from the threshold bench at tt (51 nA and 6.4 nA against 20 nA).
+     - I_on and I_off come from the threshold bench at tt (60 nA and 7 nA against 20 nA).
      - threshold rows at every corner.
    * - R2-1
      - The start-up row ran the hardest shifter corner only while the sequencer held its outputs low, so no pull-down ever had to flip the pair there.

@@ -6,4 +6,4 @@
 
 **Fix.** The configuration's `[spice]` options set `gmin=1e-15`. This is a simulator setting. It removes a leak that the circuit does not have, and it eases no limit.
 
-**Still open.** One of the 30 mismatch samples of the threshold bench at tt (sample 24) finds no operating point with gmin at 1e-15, and finds one at 1e-12. The mismatch rows stay pending until this is solved, for example with a defined start for the level shifters' latches.
+**Side effect seen.** One threshold mismatch sample failed to find an operating point with gmin at 1e-15 and found one at 1e-12. The cause was the power-down start, which is covered in its own note.

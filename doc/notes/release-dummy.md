@@ -1,18 +1,30 @@
-# Release step from an over-driven dummy
+# Release step and the dummy's drive
 
 **Seen.** On the first pixel run at tt, vdiff rose by about 110 mV when the reset switch opened after hold fell. That is past the OFF threshold, so every arming raised a false OFF request.
 
 **Cause.** The dummy's inverter was skewed to trip near 2.3 V, so that the dummy would turn on just as the switch turned off on the slow rst_b edge. By then the switch no longer conducted, and the dummy's whole channel charge (about 1.1 fC) came off the floating node. vdiff moves by that charge over C2 (10.6 fF).
 
-**Fix.** The inverter now trips near 1.3 V (PMOS 0.3/0.45 um, NMOS 0.5/0.45 um). The dummy turns on while the switch still conducts, and the amplifier resupplies most of its charge through the switch. What remains cancels most of the switch's own release charge. Release-only scratch runs at tt on the schematic gave these steps of vdiff:
+**Attempt 1.** The trip point was moved down until the step was small at tt. Release-only scratch runs at tt on the schematic gave these steps of vdiff:
 
 | Dummy drive | Release step |
 |---|---|
 | dummy off (gate at vdd) | -21.6 mV |
 | PMOS 1/0.45, NMOS 0.3/1.5 (trip near 2.3 V) | +89 mV |
 | PMOS 0.3/0.45, NMOS 0.3/0.45 | +6.6 mV |
-| PMOS 0.3/0.45, NMOS 0.5/0.45 (chosen) | -2.1 mV |
+| PMOS 0.3/0.45, NMOS 0.5/0.45 (taken) | -2.1 mV |
 | PMOS 0.3/0.45, NMOS 1/0.45 | -10.0 mV |
 | PMOS 0.3/1, NMOS 1/0.45 | -12.7 mV |
 
-The change_amp bench at tt (`signoff sim signoff/bhinna_pixel.toml change_amp --corner tt`, schematic) prints release_mv = -3.1. Its spread over the corners is the figure that the design review holds to about 5 mV.
+The first whole `signoff run` then printed release_mv from +15.1 mV (ss_cold) to -13.5 mV (ff_hot), against the 5 mV spread that the design review allows. The thresholds followed it, with 32.6% ON and 13.6% OFF at ss_cold. The inverter trips at a fixed share of vdd, while the switch opens near vdd - 1.2 V. So where the dummy turns on, relative to the switch, moved with process and supply.
+
+**Attempt 2 (taken).** The inverter's pull-down was widened to 3 um, so that it trips below 1 V and the dummy is fully on long before the switch opens at any corner. The amplifier then resupplies the dummy's channel charge through the closed switch, and the dummy halves the switch's own step. The change_amp bench at every corner (`signoff sim signoff/bhinna_pixel.toml change_amp --corner C`, schematic) gave:
+
+| Corner | Switch alone (dummy off) | Attempt 2 |
+|---|---|---|
+| tt | -20.4 mV | -10.7 mV |
+| ss_cold | -18.0 mV | -8.9 mV |
+| ss_hot | -20.1 mV | -9.2 mV |
+| ff_cold | -21.1 mV | -11.2 mV |
+| ff_hot | -22.1 mV | -10.2 mV |
+
+The spread is 2.3 mV. The systematic -10 mV is folded into I_on (see the note on the threshold ratios).

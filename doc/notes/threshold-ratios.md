@@ -4,4 +4,4 @@
 
 **Cause.** The comparator's output is current-starved. After the sink and PMOS currents cross, the output still has to slew to the trip point of the request gate, and vdiff keeps moving meanwhile. The chain gain is also lower than the formula's. vpr moves 32 mV per e-fold of light, the follower passes about 0.75 of that, and C1/C2 with the amplifier's own capacitance gives about 8.7. So vdiff moves about 209 mV per ln unit.
 
-**Fix.** The ratios were interpolated in ln(I) between two runs each (ON at 30 and 72 nA, OFF at 4.4 and 8 nA). The bench currents are now I_on = 51 nA and I_off = 6.4 nA. The threshold bench at tt (`signoff sim signoff/bhinna_pixel.toml threshold --corner tt`, schematic) gives on_pct = 20.7 and off_pct = 20.1.
+**Fix.** The ratios were interpolated in ln(I) between ramp runs at tt. The first setting (51 nA and 6.4 nA) gave 20.6% and 20.2% at tt. When the dummy was changed to halve the release step at every corner (see the note on the release step), the remaining -10 mV pulled vdiff toward ON, and I_on was raised to 60 nA. With I_off at 8.2 nA, the threshold bench gave ON 21.1 to 23.0% and OFF 18.2 to 19.5% at the five corners (`signoff sim signoff/bhinna_pixel.toml threshold --corner C --samples 0`, schematic). I_off was then lowered to 7 nA, to bring OFF nearer the middle of its window. The whole `signoff run` then gave ON 21.1 to 23.1% and OFF 20.3 to 21.6% at the five corners, with mismatch sigmas of 2.4 to 2.5% ON and 1.5 to 1.8% OFF (30 samples at tt and ss_cold), all on the schematic.

@@ -1,0 +1,67 @@
+# bhinna-pixel
+
+bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises an ON or OFF request when the log of the light on its photodiode moves by a set contrast (about 20%), and it does so within a few microseconds at 1 nA of photocurrent. The pixel runs from a 3.0 to 3.6 V rail on sg13_hv devices with cap_cmim capacitors. A small wake-up sequencer at 1.2 V switches its biases on and holds its change amplifier in reset until the photoreceptor has settled, so a whole array can be powered down between bursts and wake without false events.
+
+```
+ pd ──► photoreceptor ──vpr──► source follower ──vsf──┤C1├─┬─► change amp ──vdiff──┬─► ON comparator  (on)    ──┐
+ (Iph ∥ 30 fF)  (Mn + cascode, Mfb, Cc)           float └──┤C2├──┘ ▲ PMOS reset switch  └─► OFF comparator (off_b)  ──┤
+                                                                   │ + dummy                                          ▼
+ sequencer (1.2 V) ──bias_en, hold_n──► level shifters ──en, hold──► bias switch      reset switch: rst_b ◄── req_on, req_off / ack
+```
+
+The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light. The follower copies it onto C1 (ten units), and the inverting amplifier multiplies the change since its last reset by C1/C2. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 1 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
+
+## Results
+
+Every figure below is from the schematic (sg13_hv transistors with junction areas and estimated wire loads), from the run named in its row. No layout has been drawn yet, so nothing here is extracted. The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
+
+| Row of the specification | Limit | tt | Run |
+|---|---|---|---|
+| ON contrast threshold at 1 nA | 15 to 30% | 21.9% | threshold bench |
+| OFF contrast threshold at 1 nA | 15 to 30% | 20.9% | threshold bench |
+| ON threshold mismatch, sigma of 30 samples | at most 4.5% | 2.4% | threshold bench, fixed seeds |
+| OFF threshold mismatch, sigma of 30 samples | at most 4.5% | 1.5% | threshold bench, fixed seeds |
+| Latency of a twofold rise, 1 nA | at most 20 us | 1.67 us | latency bench, ratio 2 |
+| Latency of a twofold fall, 1 nA | at most 20 us | 3.60 us | latency bench, ratio 0.5 |
+| Wrong-polarity requests in the 50 us after the first | 0 | 0 | latency bench |
+| Photoreceptor overshoot at 1 nA and 10 nA | at most 15% | 0.0% and 1.6% | overshoot bench |
+| Change amplifier overshoot | at most 15% | 0.9% | change_amp bench |
+| Start-up glitches, both supply orders | 0 | 0 | startup bench |
+| Wake request to armed, 1 nA | at most 100 us | 35.5 us | wakeup bench, sequencer in Icarus |
+| Requests in the 50 us after arming | 0 | 0 | wakeup bench |
+| Active power at 1 nA and 3.3 V | at most 1.5 uW | 0.415 uW | power bench |
+| Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.037 nA | powerdown bench |
+| Function errors, whole circuit | 0 | 0 | function bench, sequencer in Icarus |
+
+These tt figures come from `signoff run signoff/bhinna_pixel.toml`, which runs every bench at all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). Every transistor row is met at every corner there, and the datasheet (`doc/datasheet.md`) gives the least and greatest values. The model, the sequencer's own bench and its flow are not built yet, so their rows are open and the run ends SIGNOFF OPEN.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+
+## Set-up and use
+
+The machine image carries ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. On a fresh machine, the first command below installs the rest and runs the main job, the function bench on the whole circuit at tt. The second installs the same and runs the tests, as CI does.
+
+```
+apt-get update && apt-get install -y --no-install-recommends make tcl && make
+apt-get update && apt-get install -y --no-install-recommends make tcl && make test
+```
+
+| Target | What it does |
+|---|---|
+| `make` | builds the sequencer for co-simulation and runs the function bench at tt |
+| `make test` | runs the Tcl measurement tests (`tests/all.tcl`), then `signoff run` on every configuration in `signoff/` |
+| `make sim BENCH=latency CORNER=ss_hot` | runs one bench at one corner, nominal only |
+| `make plots` | remakes `doc/plots/*.png` from the tt runs (needs `gnuplot-nox`) |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, with the reason for each size beside the device |
+| `rtl/` | the wake-up sequencer in SystemVerilog |
+| `bench/` | the ngspice decks, their shared rig, and the Tcl measurements in `bench/lib/` |
+| `tests/` | tcltest cases of the measurements, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design-review table, design notes and plots |
