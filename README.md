@@ -13,7 +13,7 @@ The photoreceptor turns the photocurrent into a voltage that moves about 32 mV p
 
 ## Results
 
-Every figure below is from the schematic (sg13_hv transistors with junction areas and estimated wire loads), from the run named in its row. No layout has been drawn yet, so nothing here is extracted. The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
+Every figure below is from the schematic (sg13_hv transistors with junction areas and estimated wire loads), taken from `signoff run signoff/bhinna_pixel.toml` at tt in the bench named in its row. No layout has been drawn yet, so nothing here is extracted. The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
 
 | Row of the specification | Limit | tt | Run |
 |---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below is from the schematic (sg13_hv transistors with junction area
 | Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.037 nA | powerdown bench |
 | Function errors, whole circuit | 0 | 0 | function bench, sequencer in Icarus |
 
-These tt figures come from `signoff run signoff/bhinna_pixel.toml`, which runs every bench at all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). Every transistor row is met at every corner there, and the datasheet (`doc/datasheet.md`) gives the least and greatest values. The model, the sequencer's own bench and its flow are not built yet, so their rows are open and the run ends SIGNOFF OPEN.
+That run takes every bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). Every transistor row is met at every corner there, and the datasheet (`doc/datasheet.md`) gives the least and greatest values. The model, the sequencer's own bench and its flow are not built yet, so their rows are open and the run ends SIGNOFF OPEN.
 
 ## Sign-off
 
