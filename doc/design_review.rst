@@ -15,7 +15,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
    * - DR-1
      - The reset switch is PMOS, because an NMOS gated at vdd has only about 0.55 V of drive at the reset level. Its release charge lowers vdiff toward ON. Uncorrected it is tens of millivolts, and at ff_cold a 15 mV spread already pulls the ON threshold under 15%.
      - blocks threshold_on
-     - The switch is released by the slow rst_b edge of the refractory node. A half-width dummy on the floating node is turned fully on early in that edge and halves the step at every corner (about -10 mV, 2.3 mV spread). The rest is folded into I_on. The two attempts are in the note on the release step.
+     - The switch is released by the slow rst_b edge of the refractory node. A half-width dummy on the floating node is turned fully on early in that edge and halves the step at every corner (-8.9 to -11.2 mV, change_amp bench in the whole signoff run, schematic). The rest is folded into I_on. The two attempts are in the note on the release step.
      - change_amp bench prints release_mv at every corner. Threshold rows at every corner.
    * - DR-2
      - The OFF comparator rests high and falls on OFF. Taken as active high, req_off would rise as soon as hold falls.
@@ -45,7 +45,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
    * - DR-7
      - The OFF output falls on its small sink, so the OFF delay is a few microseconds. On a fast ramp that delay reads as a higher threshold, and a slow ramp costs CPU time.
      - degrades margin, CI time
-     - ON and OFF delays are budgeted apart. The threshold ramp has a 1 ms time constant, which keeps the ramp error under 0.2% contrast at 4 us of delay.
+     - ON and OFF delays are budgeted apart. The threshold ramp has a 1 ms time constant, which by estimate (delay over time constant) keeps the ramp error under 0.2% contrast at 4 us of delay.
      - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates is not run yet.
    * - DR-8
      - Counted in contrast rather than ln units, the mismatch budget left a 30-sample estimate near the 4.5% limit.

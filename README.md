@@ -9,7 +9,7 @@ bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG
  sequencer (1.2 V) ──bias_en, hold_n──► level shifters ──en, hold──► bias switch      reset switch: rst_b ◄── req_on, req_off / ack
 ```
 
-The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light. The follower copies it onto C1 (ten units), and the inverting amplifier multiplies the change since its last reset by C1/C2. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 1 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
+The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light (a scratch step run at tt on the schematic, see the note on the threshold ratios). The follower copies it onto C1 (ten units), and the inverting amplifier multiplies the change since its last reset by C1/C2. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 1 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
 
 ## Results
 

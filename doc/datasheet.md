@@ -39,12 +39,12 @@ The bench currents below set every figure on this page. The thresholds follow th
 | Bias | Current | Sets |
 |---|---|---|
 | ib_pr | 50 nA | photoreceptor gain stage |
-| ib_cas | 50 nA | cascode gate, about 0.85 V at tt |
+| ib_cas | 50 nA | cascode gate, about 0.85 V at tt (scratch operating point of the bias switch, schematic) |
 | ib_sf | 20 nA | follower into C1 |
 | ib_diff | 20 nA | change amplifier |
 | ib_on | 60 nA | ON threshold, I_on/I_diff = 3.0 |
 | ib_off | 7 nA | OFF threshold, I_off/I_diff = 0.35 |
-| ib_refr | 4 nA | refractory time, about 1 us |
+| ib_refr | 4 nA | refractory time, about 1 us by estimate (4 nA into the few fF of rst_b) |
 
 ## Operation
 

@@ -1,8 +1,8 @@
 # No operating point in power-down
 
-**Seen.** Every whole-pixel bench reached its operating point only through ngspice's transient fallback, and signoff noted it. In two runs out of about 250 the fallback failed too (a threshold mismatch sample at tt, and wakeup at ff_cold with vdd_logic at 1.32 V). Those runs gave no figures.
+**Seen.** In the whole `signoff run` on the schematic, every whole-pixel bench reached its operating point only through ngspice's transient fallback, and signoff noted it. In two runs out of about 250 the fallback failed too (a threshold mismatch sample at tt, and wakeup at ff_cold with vdd_logic at 1.32 V). Those runs gave no figures.
 
-**Cause.** Every such bench starts with the pixel powered down, because the sequencer, or the bench's logic drive, starts with bias_en low. The amplifier's sink is then off, and hold keeps the reset switch closed, so the amplifier PMOS is diode-connected with nothing pulling down but leakage. vdiff and the floating node rest near vdd - 0.4 V, set by femtoamperes, and Newton iteration has nothing to grip. Bisected on the power deck at tt: tying vdiff to its level through 1 Gohm let the operating point converge directly. Tying any of nine other nodes (vpr, vsf, on, off_b, the cascode node, pd, the request gates' inner nodes, rst_b) did not, and neither did nodesets or zero photocurrent. With the biases on at t = 0, the operating point converged directly.
+**Cause.** Every such bench starts with the pixel powered down, because the sequencer, or the bench's logic drive, starts with bias_en low. The amplifier's sink is then off, and hold keeps the reset switch closed, so the amplifier PMOS is diode-connected with nothing pulling down but leakage. vdiff and the floating node rest near vdd - 0.4 V, set by femtoamperes, and Newton iteration has nothing to grip. Bisected on copies of the power bench's deck at tt, with a plain `op`: tying vdiff to its level through 1 Gohm let the operating point converge directly. Tying any of nine other nodes (vpr, vsf, on, off_b, the cascode node, pd, the request gates' inner nodes, rst_b) did not, and neither did nodesets or zero photocurrent. With the biases on at t = 0, the operating point converged directly.
 
 **Fix.** The bench rig sets `.ic v(xdut.xpix.vdiff)={vdd-0.4}`. ngspice holds the node there for the operating point alone and releases it at t = 0, where it stays, because that is its power-down level. The circuit is unchanged, and the note on the floating node's gmin still holds.
 

@@ -1,6 +1,6 @@
 # Release step and the dummy's drive
 
-**Seen.** On the first pixel run at tt, vdiff rose by about 110 mV when the reset switch opened after hold fell. That is past the OFF threshold, so every arming raised a false OFF request.
+**Seen.** On the first run of the whole pixel at tt (a scratch ngspice deck of the schematic with plain bias diodes, not kept), vdiff rose by about 110 mV when the reset switch opened after hold fell. That is past the OFF threshold, so every arming raised a false OFF request.
 
 **Cause.** The dummy's inverter was skewed to trip near 2.3 V, so that the dummy would turn on just as the switch turned off on the slow rst_b edge. By then the switch no longer conducted, and the dummy's whole channel charge (about 1.1 fC) came off the floating node. vdiff moves by that charge over C2 (10.6 fF).
 

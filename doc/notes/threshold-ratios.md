@@ -1,7 +1,7 @@
 # Threshold ratios from the ramp, not the formula
 
-**Seen.** With the plan's ratios (I_on 72 nA and I_off 4.4 nA against 20 nA in the amplifier) the ramp runs at tt gave 30.7% ON and 27.2% OFF. Both sit at or past the top of the 15 to 30% window.
+**Seen.** With the plan's ratios (I_on 72 nA and I_off 4.4 nA against 20 nA in the amplifier) exponential ramp runs at tt gave 30.7% ON and 27.2% OFF (scratch ngspice decks of the schematic with plain bias diodes, not kept; the threshold bench came later). Both sit at or past the top of the 15 to 30% window.
 
-**Cause.** The comparator's output is current-starved. After the sink and PMOS currents cross, the output still has to slew to the trip point of the request gate, and vdiff keeps moving meanwhile. The chain gain is also lower than the formula's. vpr moves 32 mV per e-fold of light, the follower passes about 0.75 of that, and C1/C2 with the amplifier's own capacitance gives about 8.7. So vdiff moves about 209 mV per ln unit.
+**Cause.** The comparator's output is current-starved. After the sink and PMOS currents cross, the output still has to slew to the trip point of the request gate, and vdiff keeps moving meanwhile. The chain gain is also lower than the formula's. In a twofold step in the same scratch deck, vpr moved 22.4 mV (32 mV per e-fold), the follower passes about 0.75 of that, and C1/C2 with the amplifier's own capacitance gives about 8.7. So vdiff moves about 209 mV per ln unit.
 
 **Fix.** The ratios were interpolated in ln(I) between ramp runs at tt. The first setting (51 nA and 6.4 nA) gave 20.6% and 20.2% at tt. When the dummy was changed to halve the release step at every corner (see the note on the release step), the remaining -10 mV pulled vdiff toward ON, and I_on was raised to 60 nA. With I_off at 8.2 nA, the threshold bench gave ON 21.1 to 23.0% and OFF 18.2 to 19.5% at the five corners (`signoff sim signoff/bhinna_pixel.toml threshold --corner C --samples 0`, schematic). I_off was then lowered to 7 nA, to bring OFF nearer the middle of its window. The whole `signoff run` then gave ON 21.1 to 23.1% and OFF 20.3 to 21.6% at the five corners, with mismatch sigmas of 2.4 to 2.5% ON and 1.5 to 1.8% OFF (30 samples at tt and ss_cold), all on the schematic.
