@@ -1,14 +1,6 @@
 * Change amplifier: one release from reset, then a step on vsf below the threshold
 .include $ROOT/bench/bias.inc
-
-* supplies and biases
-Vdd vdd 0 {vdd}
-Vddp vddp 0 {vdd}
-Xcur vddp 0 ib_pr ib_cas ib_sf ib_diff ib_on ib_off ib_refr bias_currents
-Ven en 0 {vdd}
-Ven_b en_b 0 0
-Xbias vddp 0 en en_b ib_pr ib_cas ib_sf ib_diff ib_on ib_off ib_refr
-+ vb_pr vb_cas vb_sf vb_diff vb_on vb_off vb_refr bias_switch
+.include $ROOT/bench/block_rig.inc
 
 * photoreceptor output from a 100 kohm source, 3 mV up at 40 us
 * 3 mV at vpr is about 0.1 in ln units, half the ON threshold.

@@ -5,27 +5,17 @@
 .include $ROOT/bench/ack.inc
 .include $ROOT/bench/sequencer.inc
 .include $ROOT/bench/rig.inc
-
-* 1 MHz clock, rising edges at 0.5 us + n us
-Vclk clk_src 0 pulse(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
-Rclk clk_src clk 10k
+.include $ROOT/bench/sequenced.inc
 
 * wake schedule
 * 5 us: wake. 300.3 us: a 0.4 us drop across the 300.5 us clock edge.
 * 430 us: power-down while an ON request waits for its ack. 445 us: wake again.
 * 600 us: power-down.
-Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd_logic})
-Rrst rst_src rst_n 10k
 Vwake wake_src 0 pwl(0 0 5u 0 5.005u {vdd_logic}
 + 300.3u {vdd_logic} 300.305u 0 300.7u 0 300.705u {vdd_logic}
 + 430u {vdd_logic} 430.005u 0 445u 0 445.005u {vdd_logic}
 + 600u {vdd_logic} 600.005u 0)
 Rwake wake_src wake 10k
-
-* default count of 32
-Vlow low 0 0
-Vhigh high 0 {vdd_logic}
-Xseq vddl 0 clk rst_n wake low low high low low low low low bias_en hold_n sequencer_run
 
 * the ack is held back from 415 us to 440 us
 Vack_en ack_en 0 pwl(0 {vdd} 415u {vdd} 415.005u 0 440u 0 440.005u {vdd})

@@ -7,6 +7,8 @@ Ain [clk rst_n wake hc7 hc6 hc5 hc4 hc3 hc2 hc1 hc0]
 .model seq_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2})
 
 * logic, ports in the module's order with hold_cycles MSB first
+* A deck that runs this must make one transient only. A second analysis in
+* the same ngspice process starts d_cosim with no ports, and the logic stops.
 * signoff replaces $ROOT in this file too. ngspice alone does not, and it lowers
 * the case of sim_args, so a run by hand needs a copy with the path written out.
 Aseq [d_clk d_rst_n d_wake d_hc7 d_hc6 d_hc5 d_hc4 d_hc3 d_hc2 d_hc1 d_hc0] [d_bias_en d_hold_n] seq_model

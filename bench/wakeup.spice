@@ -5,21 +5,11 @@
 .include $ROOT/bench/ack.inc
 .include $ROOT/bench/sequencer.inc
 .include $ROOT/bench/rig.inc
+.include $ROOT/bench/sequenced.inc
 
-* 1 MHz clock, rising edges at 0.5 us + n us
-Vclk clk_src 0 pulse(0 {vdd_logic} 0.5u 5n 5n 495n 1u)
-Rclk clk_src clk 10k
-
-* reset released at 2 us, wake at 5 us, between clock edges
-Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd_logic})
-Rrst rst_src rst_n 10k
+* wake at 5 us, between clock edges
 Vwake wake_src 0 pwl(0 0 5u 0 5.005u {vdd_logic})
 Rwake wake_src wake 10k
-
-* default count of 32
-Vlow low 0 0
-Vhigh high 0 {vdd_logic}
-Xseq vddl 0 clk rst_n wake low low high low low low low low bias_en hold_n sequencer_run
 Vack_en ack_en 0 {vdd}
 
 Iph pd 0 1n

@@ -2,6 +2,8 @@
 * Each diode is sized as the pixel device it biases, so the bench current is
 * copied 1:1. While en is low the series switch isolates the diode, which stays
 * biased by its current, and the clamp holds the line at its off rail.
+* Switches and clamps are minimum size: they carry no DC current, and each bias
+* line (a few fF of gates) settles through them within about 5 us.
 .subckt bias_switch vddp vss en en_b ib_pr ib_cas ib_sf ib_diff ib_on ib_off ib_refr
 + vb_pr vb_cas vb_sf vb_diff vb_on vb_off vb_refr
 
