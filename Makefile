@@ -2,12 +2,18 @@
 IVERILOG ?= iverilog
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
+LAYOUT   := $(BUILD)/layout
+LEAVES   := photoreceptor source_follower change_amp comparator reset_switch
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= function
 CORNER   ?= tt
 
-.PHONY: all rtl main sim test test-tcl signoff plots clean
+.PHONY: all rtl layout layout-plot main sim test test-tcl signoff plots clean review crossed \
+	review-ramp review-mismatch review-noise review-phase review-wakeup \
+	review-supply mim-leak
 
 all: rtl main
 
@@ -17,8 +23,23 @@ rtl: $(BUILD)/sequencer.vvp
 $(BUILD)/sequencer.vvp: rtl/sequencer.sv | $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $<
 
-$(BUILD):
+$(BUILD) $(LAYOUT):
 	mkdir -p $@
+
+# drawn core: one Magic script a leaf block, then the pixel from the leaves
+layout: $(LAYOUT)/pixel.gds
+
+$(LAYOUT)/%.gds: layout/%.tcl | $(LAYOUT)
+	LAYOUT_OUT=$(LAYOUT) PDK_ROOT=$(PDK_ROOT) $(MAGIC) $< </dev/null > $(LAYOUT)/$*.log 2>&1 \
+	  || { tail -20 $(LAYOUT)/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
+
+$(LAYOUT)/pixel.gds: $(foreach leaf,$(LEAVES),$(LAYOUT)/$(leaf).gds)
+
+# the datasheet's picture of the drawn core
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	  -rd gds=$(LAYOUT)/pixel.gds -rd png=doc/plots/pixel_layout.png -r doc/plots/pixel_layout.py
 
 # main job: the whole circuit with the sequencer at the typical corner
 main: rtl
@@ -34,7 +55,7 @@ test-tcl:
 	$(TCLSH) tests/all.tcl
 
 # every configuration, whole
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -45,6 +66,49 @@ plots: rtl
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml threshold --corner tt --samples 0
 	gnuplot -e "function_run='$(BUILD)/signoff/bhinna_pixel.sim.function/spec/function/tt/function.txt'; \
 	  threshold_run='$(BUILD)/signoff/bhinna_pixel.sim.threshold/spec/threshold/tt'; out='doc/plots'" doc/plots/plots.gp
+
+# Review runs, outside CI. Each leaves its figures in build/review/NAME, and
+# the datasheet records them with the run that made them.
+REVIEW  := review/review.toml
+JOBS    ?= 4
+CROSSED := ss_cold_3v6,ff_hot_3v0,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs
+SUPPLY_STEPS := -0.01,-0.008,-0.006,-0.005,-0.004,-0.003,-0.002,0.002,0.003,0.004,0.005,0.006,0.008,0.01
+
+review: review-ramp review-mismatch review-noise review-phase review-wakeup review-supply crossed mim-leak
+
+# thresholds on the 1 ms ramp and on one three times slower
+review-ramp: rtl
+	$(SIGNOFF) sim $(REVIEW) threshold --corner tt,ss_hot --samples 0 -j $(JOBS) --out $(BUILD)/review/ramp
+
+# 300 fixed-seed mismatch samples at the typical and slow corners
+review-mismatch: rtl
+	$(SIGNOFF) sim signoff/bhinna_pixel.toml threshold --corner tt,ss_cold --samples 300 -j $(JOBS) --out $(BUILD)/review/mismatch
+
+# photoreceptor noise at 1 nA, an estimate from .noise
+review-noise:
+	$(SIGNOFF) sim $(REVIEW) noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out $(BUILD)/review/noise
+
+# photoreceptor phase margin at 20 nA, and at 1 and 10 nA for comparison
+review-phase:
+	$(SIGNOFF) sim $(REVIEW) phase_margin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iph=1e-9,1e-8,2e-8 -j $(JOBS) --out $(BUILD)/review/phase
+
+# wake-up with the least count, which the sequencer raises to 8
+review-wakeup: rtl
+	$(SIGNOFF) sim signoff/bhinna_pixel.toml wakeup --at count=0 -j $(JOBS) --out $(BUILD)/review/wakeup
+
+# smallest step (1 us) and slow ramp (1 ms) of the 3.3 V rail that raise a request
+review-supply: rtl
+	$(SIGNOFF) sim $(REVIEW) supply --corner tt,ss_cold --at dv=$(SUPPLY_STEPS) --at edge=1e-6,1e-3 -j $(JOBS) --out $(BUILD)/review/supply
+
+# each block's shortest bench at the crossed corners
+crossed: rtl
+	for bench in overshoot change_amp drift threshold latency startup wakeup; do \
+	  $(SIGNOFF) sim $(REVIEW) $$bench --corner $(CROSSED) --samples 0 -j $(JOBS) --out $(BUILD)/review/crossed/$$bench || exit 1; \
+	done
+
+# the MIM's series resistor on a floating node, with no transistor
+mim-leak:
+	$(SIGNOFF) sim $(REVIEW) mim_leak --corner tt --out $(BUILD)/review/mim_leak
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,5 @@
 * bhinna_pixel function: wake, arm, ON and OFF events, wake drop, power-down before ack, re-wake
+.param count=32
 .include $ROOT/cells/pixel.spice
 .include $ROOT/cells/bhinna_pixel.spice
 .include $ROOT/bench/bias.inc

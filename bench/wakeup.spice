@@ -1,4 +1,5 @@
 * bhinna_pixel wake-up with the sequencer in the run, steady 1 nA
+.param count=32
 .include $ROOT/cells/pixel.spice
 .include $ROOT/cells/bhinna_pixel.spice
 .include $ROOT/bench/bias.inc

@@ -16,13 +16,15 @@ XMP2 out out_b vdd vdd sg13_hv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=
 
 * power-up state
 * With vddl still at 0 both pull-downs are off while vdd ramps, and the bare
-* pair was seen to settle with out high. C1 slows out, and C2 (three units)
-* lifts out_b with the rail, to above 80% of it before the PMOS can conduct,
-* so hold and en_b are valid early and the pair settles with out low.
+* pair was seen to settle with out high. C1 slows out, and C2 (four units)
+* lifts out_b with the rail, to about 78% of it or more before the PMOS can
+* conduct, so hold and en_b are valid early and the pair settles with out low.
+* Three units fell to 74.8% once the drawn pixel's hold wiring was on out_b.
 XC1 out vss cap_cmim w=2.6u l=2.6u
 XC2a vdd out_b cap_cmim w=2.6u l=2.6u
 XC2b vdd out_b cap_cmim w=2.6u l=2.6u
 XC2c vdd out_b cap_cmim w=2.6u l=2.6u
+XC2d vdd out_b cap_cmim w=2.6u l=2.6u
 * Weak keeper, on only while out_b is high. Without it out floats near 10%
 * of vdd (coupled through the PMOS well) until vddl comes up.
 XMK out out_b vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -8,11 +8,4 @@ Xon vdd vss vdiff on vb_on comparator
 Xoff vdd vss vdiff off_b vb_off comparator
 Xrs vdd vss on off_b ack hold vb_refr req_on req_off rst_b reset_switch
 
-* estimated wire loads until the core is drawn
-XCw_pd pd vss cparasitic c=2f
-XCw_vpr vpr vss cparasitic c=1f
-XCw_vsf vsf vss cparasitic c=1f
-XCw_vdiff vdiff vss cparasitic c=1.5f
-XCw_req_on req_on vss cparasitic c=1f
-XCw_req_off req_off vss cparasitic c=1f
 .ends pixel

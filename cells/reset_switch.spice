@@ -2,7 +2,7 @@
 .subckt reset_switch vdd vss on off_b ack hold vb_refr req_on req_off rst_b
 
 * refractory node
-* 4 nA from ib_refr recharges rst_b in about 1 us, so the switch opens slowly
+* 4 nA from ib_refr recharges the 9 fF on rst_b in about 6 us, so the switch opens slowly
 XMrefr rst_b vb_refr vdd vdd sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * ack and hold pull-downs discharge the node in a few ns against the 4 nA
 XMack rst_b ack vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -13,9 +13,17 @@ XMhold rst_b hold vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u
 XMhbp hold_b hold vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMhbn hold_b hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* OFF polarity: off_b is active low
-XMoffp off off_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMoffn off off_b vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* OFF polarity: off_b is active low, through a Schmitt trigger
+* off_b falls on the 10.5 nA OFF sink and lingers near its trip point on both
+* edges, where a few tens of aF from ack, rst_b or req_off made the request
+* chatter. The feedback pair gives 0.78 V of hysteresis at tt (trips at 1.27 V
+* falling and 2.06 V rising, against 1.48 V for a plain inverter).
+XMoffp1 off_p off_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMoffp2 off off_b off_p vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMoffpf vss off off_p vdd sg13_hv_pmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoffn1 off_q off_b vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoffn2 off off_b off_q vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoffnf vdd off off_q vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ON request, gated by hold
 * NAND with equal NMOS and PMOS widths, so it trips near mid-rail on the slow comparator edge

@@ -274,34 +274,50 @@ proc measure::wakeup {path vdd vdd_logic} {
 }
 
 # Function: the whole circuit through wake, arming, steps, handshakes, a
-# wake drop and power-down. Each finding is a rule, a time and a text.
+# wake drop and power-down. Each finding is a rule, a time and a text, and
+# each rule has its own procedure over the edges that FunctionEdges finds.
 
 proc measure::function {path vdd vdd_logic} {
-    variable us
-    variable iph_rel
     Positive vdd $vdd
     Positive vdd_logic $vdd_logic
     set record [Load $path {time wake hold ack req_on req_off iph ivdd}]
-    set times [dict get $record time]
-    set end [lindex $times end]
+    Photocurrent $record
+    set edges [FunctionEdges $record $vdd $vdd_logic]
+
+    set findings {}
+    foreach rule {NoArming RequestWhileHeld MissedOrWrongEvent StuckRequest
+            RequestAfterWakeDrop NoPowerDown} {
+        lappend findings {*}[$rule $record $edges]
+    }
+    set findings [lsort -real -index 1 $findings]
+    return [dict create errors [llength $findings] findings $findings]
+}
+
+proc measure::FunctionEdges {record vdd vdd_logic} {
+    variable iph_rel
     set high [expr {$vdd / 2.0}]
     set logic [expr {$vdd_logic / 2.0}]
-    Photocurrent $record
-
-    set wake_rises [Rises $record wake $logic]
-    set wake_falls [Falls $record wake $logic]
-    set hold_falls [Falls $record hold $high]
-    set ack_rises [Rises $record ack $high]
+    set edges [dict create high $high]
+    dict set edges wake_rises [Rises $record wake $logic]
+    dict set edges wake_falls [Falls $record wake $logic]
+    dict set edges hold_falls [Falls $record hold $high]
+    dict set edges ack_rises [Rises $record ack $high]
     foreach request {req_on req_off} {
-        set rises($request) [Rises $record $request $high]
-        set falls($request) [Falls $record $request $high]
+        dict set edges rises $request [Rises $record $request $high]
+        dict set edges falls $request [Falls $record $request $high]
     }
-    set steps [waves::plateau_steps $times [dict get $record iph] $iph_rel]
-    set findings {}
+    dict set edges steps [waves::plateau_steps [dict get $record time] \
+        [dict get $record iph] $iph_rel]
+    return $edges
+}
 
-    # E1 no arming
-    foreach rise $wake_rises {
-        set fall [First $wake_falls $rise]
+# E1: wake held high for 100 us and hold still high
+proc measure::NoArming {record edges} {
+    variable us
+    set high [dict get $edges high]
+    set findings {}
+    foreach rise [dict get $edges wake_rises] {
+        set fall [First [dict get $edges wake_falls] $rise]
         if {$fall ne "" && $fall - $rise < 100 * $us} {
             continue
         }
@@ -312,13 +328,20 @@ proc measure::function {path vdd vdd_logic} {
                 after wake rose at [Us $rise] us"]
         }
     }
+    return $findings
+}
 
-    # E2 request while held
+# E2: a request while hold is high or in the 50 us after it falls
+proc measure::RequestWhileHeld {record edges} {
+    variable us
+    set high [dict get $edges high]
+    set hold_falls [dict get $edges hold_falls]
+    set findings {}
     foreach fall $hold_falls {
         Within $record [expr {$fall + 50 * $us}] "E2 (50 us after hold fell at [Us $fall] us)"
     }
     foreach request {req_on req_off} {
-        foreach rise $rises($request) {
+        foreach rise [dict get $edges rises $request] {
             if {[At $record hold $rise] > $high} {
                 lappend findings [list E2 $rise "request while held: $request rose\
                     with hold high"]
@@ -333,9 +356,16 @@ proc measure::function {path vdd vdd_logic} {
             }
         }
     }
+    return $findings
+}
 
-    # E3 missed or wrong event
-    foreach step $steps {
+# E3: no request of the right polarity within 20 us of a step of 1.5 or
+# more, or one of the other polarity before the 50 us after it
+proc measure::MissedOrWrongEvent {record edges} {
+    variable us
+    set high [dict get $edges high]
+    set findings {}
+    foreach step [dict get $edges steps] {
         set start [dict get $step start]
         set initial [dict get $step initial]
         set final [dict get $step final]
@@ -350,7 +380,8 @@ proc measure::function {path vdd vdd_logic} {
             continue
         }
         Within $record [expr {$start + 20 * $us}] "E3 (20 us after the $kind at [Us $start] us)"
-        set first [lindex [waves::within $rises($right) $start [expr {$start + 20 * $us}]] 0]
+        set first [lindex [waves::within [dict get $edges rises $right] \
+            $start [expr {$start + 20 * $us}]] 0]
         if {$first eq ""} {
             lappend findings [list E3 $start "missed event: no $right within 20 us\
                 of the photocurrent $kind"]
@@ -359,14 +390,20 @@ proc measure::function {path vdd vdd_logic} {
             set stop [expr {$first + 50 * $us}]
         }
         Within $record $stop "E3 (wrong requests after the $kind at [Us $start] us)"
-        foreach rise [waves::within $rises($other) $start $stop] {
+        foreach rise [waves::within [dict get $edges rises $other] $start $stop] {
             lappend findings [list E3 $rise "wrong event: $other after the photocurrent\
                 $kind at [Us $start] us"]
         }
     }
+    return $findings
+}
 
-    # E4 request stuck
-    foreach ack $ack_rises {
+# E4: a request high when ack rises and not cleared within 2 us
+proc measure::StuckRequest {record edges} {
+    variable us
+    set high [dict get $edges high]
+    set findings {}
+    foreach ack [dict get $edges ack_rises] {
         set stop [expr {$ack + 2 * $us}]
         Within $record $stop "E4 (2 us after ack rose at [Us $ack] us)"
         foreach request {req_on req_off} {
@@ -374,7 +411,7 @@ proc measure::function {path vdd vdd_logic} {
                 continue
             }
             set cleared 0
-            foreach fall [waves::within $falls($request) $ack $stop] {
+            foreach fall [waves::within [dict get $edges falls $request] $ack $stop] {
                 if {$fall > $ack} {
                     set cleared 1
                 }
@@ -385,9 +422,16 @@ proc measure::function {path vdd vdd_logic} {
             }
         }
     }
+    return $findings
+}
 
-    # E5 request after a wake drop
-    foreach fall $wake_falls {
+# E5: any request between a wake drop shorter than 1 us and the next step
+proc measure::RequestAfterWakeDrop {record edges} {
+    variable us
+    set wake_rises [dict get $edges wake_rises]
+    set end [lindex [dict get $record time] end]
+    set findings {}
+    foreach fall [dict get $edges wake_falls] {
         set rise [First $wake_rises $fall]
         if {$rise eq ""} {
             Within $record [expr {$fall + $us}] "E5 (telling a wake drop at [Us $fall] us)"
@@ -397,28 +441,34 @@ proc measure::function {path vdd vdd_logic} {
             continue
         }
         set stop $end
-        foreach step $steps {
+        foreach step [dict get $edges steps] {
             if {[dict get $step start] > $fall} {
                 set stop [dict get $step start]
                 break
             }
         }
         foreach request {req_on req_off} {
-            foreach t [waves::within $rises($request) $fall $stop] {
+            foreach t [waves::within [dict get $edges rises $request] $fall $stop] {
                 lappend findings [list E5 $t "request after a wake drop: $request,\
                     the drop at [Us $fall] us"]
             }
         }
     }
+    return $findings
+}
 
-    # E6 no power-down
-    foreach fall $wake_falls {
+# E6: 10 nA or more from vdd 10 us after wake fell for good
+proc measure::NoPowerDown {record edges} {
+    variable us
+    set wake_rises [dict get $edges wake_rises]
+    set findings {}
+    foreach fall [dict get $edges wake_falls] {
         set rise [First $wake_rises $fall]
         if {$rise ne "" && $rise - $fall < 12 * $us} {
             continue
         }
         Within $record [expr {$fall + 12 * $us}] "E6 (wake low for 12 us from [Us $fall] us)"
-        set current [waves::mean $times [dict get $record ivdd] \
+        set current [waves::mean [dict get $record time] [dict get $record ivdd] \
             [expr {$fall + 10 * $us}] [expr {$fall + 11 * $us}]]
         if {$current >= 10e-9} {
             lappend findings [list E6 [expr {$fall + 10 * $us}] "no power-down:\
@@ -426,9 +476,7 @@ proc measure::function {path vdd vdd_logic} {
                 at [Us $fall] us"]
         }
     }
-
-    set findings [lsort -real -index 1 $findings]
-    return [dict create errors [llength $findings] findings $findings]
+    return $findings
 }
 
 # Post scripts

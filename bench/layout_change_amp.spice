@@ -1,0 +1,32 @@
+* Change amplifier alone: closed-loop gain for a small step on vsf after one release
+.include $ROOT/bench/bias.inc
+.include $ROOT/bench/block_rig.inc
+.include $ROOT/cells/bias_switch.spice
+
+* follower output seen through its own impedance, 3 mV up at 40 us
+* 3 mV moves vdiff by about 28 mV, inside the comparators' window.
+Vsf_src sf_src 0 pwl(0 0.48 40u 0.48 40.1u 0.483)
+Rsf sf_src vsf 100k
+Csf vsf 0 20f
+
+* reset held until 10 us, released with the refractory node's slow edge
+Vrst_src rst_src 0 pwl(0 0 10u 0 11u {vdd})
+Rrst rst_src rst_b 10k
+
+Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
+
+* two comparator gates on vdiff
+Cload vdiff 0 10f
+
+.tran 20n 70u
+.control
+save v(vdiff) v(vsf)
+run
+meas tran vdiff_before find v(vdiff) at=39u
+meas tran vdiff_after find v(vdiff) at=70u
+meas tran vsf_before find v(vsf) at=39u
+meas tran vsf_after find v(vsf) at=70u
+let gain = -(vdiff_after - vdiff_before)/(vsf_after - vsf_before)
+echo "gain = $&gain"
+.endc
+.end

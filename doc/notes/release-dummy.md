@@ -28,3 +28,5 @@ The first whole `signoff run` then printed release_mv from +15.1 mV (ss_cold) to
 | ff_hot | -22.1 mV | -10.2 mV |
 
 The spread is 2.3 mV. The systematic -10 mV is folded into I_on (see the note on the threshold ratios).
+
+The dummy is a device of the switch's own size, 0.3/0.45, with source and drain both on the floating node. Its junction areas in the schematic were first given as half of a 0.3 um device's and are now those of a drawn one. With them the change_amp bench at tt gave -10.96 mV, against -10.97 mV before (`signoff sim signoff/bhinna_pixel.toml change_amp --corner tt`, schematic).
