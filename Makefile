@@ -42,11 +42,11 @@ layout-plot: layout
 	  -rd gds=$(LAYOUT)/pixel.gds -rd png=doc/plots/pixel_layout.png -r doc/plots/pixel_layout.py
 
 # main job: the whole circuit with the sequencer at the typical corner
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml function --corner tt
 
 # one bench at one corner, nominal only
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml $(BENCH) --corner $(CORNER) --samples 0
 
 test: test-tcl signoff
@@ -61,7 +61,7 @@ signoff: rtl layout
 	done; exit $$status
 
 # datasheet plots from the tt runs (needs gnuplot)
-plots: rtl
+plots: rtl layout
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml function --corner tt
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml threshold --corner tt --samples 0
 	gnuplot -e "function_run='$(BUILD)/signoff/bhinna_pixel.sim.function/spec/function/tt/function.txt'; \
@@ -77,31 +77,31 @@ SUPPLY_STEPS := -0.01,-0.008,-0.006,-0.005,-0.004,-0.003,-0.002,0.002,0.003,0.00
 review: review-ramp review-mismatch review-noise review-phase review-wakeup review-supply crossed mim-leak
 
 # thresholds on the 1 ms ramp and on one three times slower
-review-ramp: rtl
+review-ramp: rtl layout
 	$(SIGNOFF) sim $(REVIEW) threshold --corner tt,ss_hot --samples 0 -j $(JOBS) --out $(BUILD)/review/ramp
 
 # 300 fixed-seed mismatch samples at the typical and slow corners
-review-mismatch: rtl
+review-mismatch: rtl layout
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml threshold --corner tt,ss_cold --samples 300 -j $(JOBS) --out $(BUILD)/review/mismatch
 
 # photoreceptor noise at 1 nA, an estimate from .noise
-review-noise:
+review-noise: layout
 	$(SIGNOFF) sim $(REVIEW) noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(JOBS) --out $(BUILD)/review/noise
 
 # photoreceptor phase margin at 20 nA, and at 1 and 10 nA for comparison
-review-phase:
+review-phase: layout
 	$(SIGNOFF) sim $(REVIEW) phase_margin --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at iph=1e-9,1e-8,2e-8 -j $(JOBS) --out $(BUILD)/review/phase
 
 # wake-up with the least count, which the sequencer raises to 8
-review-wakeup: rtl
+review-wakeup: rtl layout
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml wakeup --at count=0 -j $(JOBS) --out $(BUILD)/review/wakeup
 
 # smallest step (1 us) and slow ramp (1 ms) of the 3.3 V rail that raise a request
-review-supply: rtl
+review-supply: rtl layout
 	$(SIGNOFF) sim $(REVIEW) supply --corner tt,ss_cold --at dv=$(SUPPLY_STEPS) --at edge=1e-6,1e-3 -j $(JOBS) --out $(BUILD)/review/supply
 
 # each block's shortest bench at the crossed corners
-crossed: rtl
+crossed: rtl layout
 	for bench in overshoot change_amp drift threshold latency startup wakeup; do \
 	  $(SIGNOFF) sim $(REVIEW) $$bench --corner $(CROSSED) --samples 0 -j $(JOBS) --out $(BUILD)/review/crossed/$$bench || exit 1; \
 	done

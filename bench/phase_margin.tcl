@@ -52,10 +52,6 @@ measure::post phase_margin {
     if {[regexp -line {^Error.*$} $log line]} {
         error "ngspice: $line"
     }
-    foreach name {phase_margin_deg crossover_khz dc_loop_gain_db dc_loop_phase_deg} {
-        if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![waves::is_number $value]} {
-            error "no $name in phase_margin.log"
-        }
-        puts "$name = $value"
-    }
+    set names {phase_margin_deg crossover_khz dc_loop_gain_db dc_loop_phase_deg}
+    measure::print [measure::log_figures $log $names] $names
 }

@@ -41,22 +41,22 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - A count of 0 releases hold while the bias lines settle. A decrement ahead of the zero test turns 0 into 256 cycles. A count changed mid-run can wrap.
      - degrades margin
      - The count is loaded once at wake and raised to 8 when smaller, and the zero test comes before the decrement.
-     - The least count, 0 (loaded as 8), arms the pixel 11.5 us after wake with no spurious request at every corner and both logic supplies (``make review-wakeup``, schematic). The sequencer bench with counts 0, 1, 8, 32, 95 and 255 is not built yet.
+     - The least count, 0 (loaded as 8), arms the pixel 11.5 us after wake with no spurious request at every corner and both logic supplies (``make review-wakeup``, extracted pixel). The sequencer bench with counts 0, 1, 8, 32, 95 and 255 is not built yet.
    * - DR-7
      - The OFF output falls on its small sink, so the OFF delay is a few microseconds. On a fast ramp that delay reads as a higher threshold, and a slow ramp costs CPU time.
      - degrades margin, CI time
      - ON and OFF delays are budgeted apart. The threshold ramp has a 1 ms time constant, which by estimate (delay over time constant) keeps the ramp error under 0.2% contrast at 4 us of delay.
-     - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates (``make review-ramp``, schematic) misses the 0.5% agreement: a ramp three times slower reads 0.6 to 0.85% lower at tt and ss_hot, because the comparator's delay on a slow ramp grows as 1/sqrt(rate). It is listed in ``signoff/pending``.
+     - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates (``make review-ramp``, schematic) misses the 0.5% agreement: on the extracted pixel a ramp three times slower reads 0.9 to 1.3% lower at tt and ss_hot, because the comparator's delay on a slow ramp grows as 1/sqrt(rate). It is listed in ``signoff/pending``.
    * - DR-8
      - Counted in contrast rather than ln units, the mismatch budget left a 30-sample estimate near the 4.5% limit.
      - degrades margin
      - Comparator and amplifier PMOS at 4 um2, all three sinks at 12 um2.
-     - mismatch_on and mismatch_off at tt and ss_cold, 30 samples, and 300 samples by ``make review-mismatch``, recorded in the datasheet.
+     - mismatch_on and mismatch_off at tt and ss_cold, 30 samples. ``make review-mismatch`` runs 300: three tt samples stopped with a simulator error, so it is listed in ``signoff/pending``, and the samples that ran give sigmas of 2.6 to 2.8% ON and 1.7 to 1.8% OFF on the extracted pixel.
    * - DR-9
      - With one unit of Cc the photoreceptor's damping falls to about 0.5 at 10 to 20 nA.
      - degrades margin
      - Cc is two units.
-     - overshoot at 1 and 10 nA at every corner, and at 10 pA, 100 pA and 30 nA recorded. The loop's phase margin at 20 nA from ``.ac`` is 54 to 60 degrees over the five corners (``make review-phase``, schematic).
+     - overshoot at 1 and 10 nA at every corner, and at 10 pA, 100 pA and 30 nA recorded. The loop's phase margin at 20 nA from ``.ac`` is 55 to 60 degrees over the five corners, and 63 to 68 degrees at 10 nA (``make review-phase``, extracted photoreceptor).
    * - DR-10
      - Ratios from the formula ignore finite gain, the amplifier's capacitance beside C2 and the comparator's slewing, and put the ON threshold near the top of its window.
      - blocks threshold_on

@@ -826,4 +826,28 @@ test post-bad-records {every post script fails on a missing, ragged, header-only
 foreach name [glob -nocomplain -directory [temporaryDirectory] measure-* post-std*.txt] {
     file delete -force $name
 }
+# Figures from an ngspice log
+
+set phase_log "Circuit: * run at tt\nphase_margin_deg = 57.6\ncrossover_khz = 4180.8\nNo. of Data Rows : 1\n"
+
+test measure-log-figures {figures come back by name, in the order asked} -body {
+    measure::log_figures $phase_log {crossover_khz phase_margin_deg}
+} -result {crossover_khz 4180.8 phase_margin_deg 57.6}
+
+test measure-log-figures-exact-name {a name is matched whole, not as a prefix} -body {
+    measure::log_figures "phase_margin_deg_max = 90\nphase_margin_deg = 45\n" phase_margin_deg
+} -result {phase_margin_deg 45}
+
+test measure-log-figures-missing {a figure missing from the log fails} -body {
+    measure::log_figures $phase_log {phase_margin_deg dc_loop_gain_db}
+} -returnCodes error -result {no dc_loop_gain_db in the log}
+
+test measure-log-figures-garbled {a value that is no number fails} -body {
+    measure::log_figures "phase_margin_deg = \n" phase_margin_deg
+} -returnCodes error -result {phase_margin_deg is not a number in the log: ""}
+
+test measure-log-figures-twice {a figure printed twice fails} -body {
+    measure::log_figures "phase_margin_deg = 50\nphase_margin_deg = 60\n" phase_margin_deg
+} -returnCodes error -result {phase_margin_deg is printed 2 times in the log}
+
 cleanupTests

@@ -481,6 +481,27 @@ proc measure::NoPowerDown {record edges} {
 
 # Post scripts
 
+# Figures printed as "name = number" in an ngspice log, in the order named.
+# A name that is missing, printed twice or not a number fails.
+proc measure::log_figures {log names} {
+    set figures [dict create]
+    foreach name $names {
+        set values [regexp -all -inline -line "^[string map {. \\.} $name] = (.*)\$" $log]
+        if {![llength $values]} {
+            error "no $name in the log"
+        }
+        if {[llength $values] > 2} {
+            error "$name is printed [expr {[llength $values] / 2}] times in the log"
+        }
+        set value [string trim [lindex $values 1]]
+        if {![waves::is_number $value]} {
+            error "$name is not a number in the log: \"$value\""
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # A setting from the environment that must be a number
 proc measure::setting {name} {
     if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {

@@ -9,31 +9,32 @@ bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG
  sequencer (1.2 V) ──bias_en, hold_n──► level shifters ──en, hold──► bias switch      reset switch: rst_b ◄── req_on, req_off / ack
 ```
 
-The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light (a scratch step run at tt on the schematic, see the note on the threshold ratios). The follower copies it onto C1 (ten units), and the inverting amplifier multiplies the change since its last reset by C1/C2. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 1 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
+The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light (photoreceptor bench in `signoff/pixel_layout.toml`, tt). The follower copies it onto C1 (ten MIM units), and the inverting amplifier multiplies the change since its last reset by C1/C2. The floating node is the MIMs' bottom plate, one Metal5 plate under the whole array. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 6 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
 
 ## Results
 
-Every figure below is from the schematic (sg13_hv transistors with junction areas and estimated wire loads), taken from `signoff run signoff/bhinna_pixel.toml` at tt in the bench named in its row. No layout has been drawn yet, so nothing here is extracted. The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
+The pixel core is drawn by Magic scripts in `layout/` (29.84 x 29.70 um, 886 um²). `signoff run signoff/pixel_layout.toml` ends SIGNOFF PASS, with zero DRC errors and an LVS match on the five blocks and the pixel. In `signoff run signoff/bhinna_pixel.toml` every deck that instantiates the pixel runs its flat extraction, and every block bench runs its block's extraction. The level shifters, the bias switch and the logic buffers are not drawn and stay on their schematics, so signoff's table says "on the schematic" for those rows. The figures below are that run's at tt, extracted, with the bench named in each row. The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
 
 | Row of the specification | Limit | tt | Run |
 |---|---|---|---|
-| ON contrast threshold at 1 nA | 15 to 30% | 21.9% | threshold bench |
-| OFF contrast threshold at 1 nA | 15 to 30% | 20.9% | threshold bench |
-| ON threshold mismatch, sigma of 30 samples | at most 4.5% | 2.4% | threshold bench, fixed seeds |
-| OFF threshold mismatch, sigma of 30 samples | at most 4.5% | 1.5% | threshold bench, fixed seeds |
-| Latency of a twofold rise, 1 nA | at most 20 us | 1.67 us | latency bench, ratio 2 |
-| Latency of a twofold fall, 1 nA | at most 20 us | 3.60 us | latency bench, ratio 0.5 |
+| ON contrast threshold at 1 nA | 15 to 30% | 22.0% | threshold bench |
+| OFF contrast threshold at 1 nA | 15 to 30% | 23.7% | threshold bench |
+| ON threshold mismatch, sigma of 30 samples | at most 4.5% | 3.16% | threshold bench, fixed seeds |
+| OFF threshold mismatch, sigma of 30 samples | at most 4.5% | 1.95% | threshold bench, fixed seeds |
+| Latency of a twofold rise, 1 nA | at most 20 us | 2.16 us | latency bench, ratio 2 |
+| Latency of a twofold fall, 1 nA | at most 20 us | 5.26 us | latency bench, ratio 0.5 |
 | Wrong-polarity requests in the 50 us after the first | 0 | 0 | latency bench |
-| Photoreceptor overshoot at 1 nA and 10 nA | at most 15% | 0.0% and 1.6% | overshoot bench |
-| Change amplifier overshoot | at most 15% | 0.9% | change_amp bench |
+| Photoreceptor overshoot at 1 nA and 10 nA | at most 15% | 0.0% and 2.1% | overshoot bench |
+| Change amplifier overshoot | at most 15% | 0.0% | change_amp bench |
 | Start-up glitches, both supply orders | 0 | 0 | startup bench |
 | Wake request to armed, 1 nA | at most 100 us | 35.5 us | wakeup bench, sequencer in Icarus |
 | Requests in the 50 us after arming | 0 | 0 | wakeup bench |
-| Active power at 1 nA and 3.3 V | at most 1.5 uW | 0.415 uW | power bench |
-| Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.037 nA | powerdown bench |
+| Active power at 1 nA and 3.3 V | at most 1.5 uW | 0.463 uW | power bench |
+| Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.079 nA | powerdown bench |
 | Function errors, whole circuit | 0 | 0 | function bench, sequencer in Icarus |
+| Drift of the stored level (the project's own row) | within 3 mV/ms | -0.04 mV/ms | drift bench |
 
-That run takes every bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). Every transistor row is met at every corner there, and the datasheet (`doc/datasheet.md`) gives the least and greatest values. The model, the sequencer's own bench and its flow are not built yet, so their rows are open and the run ends SIGNOFF OPEN.
+That run takes every bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and every row above is met at every corner. The datasheet (`doc/datasheet.md`) gives the least and greatest values, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, supply steps). The model, the sequencer's own bench and its flow are not built yet, so their rows are open and the run ends SIGNOFF OPEN.
 
 ## Sign-off
 
@@ -41,7 +42,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 ## Set-up and use
 
-The machine image carries ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. On a fresh machine, the first command below installs the rest and runs the main job, the function bench on the whole circuit at tt. The second installs the same and runs the tests, as CI does.
+The machine image carries ngspice, Icarus Verilog, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. On a fresh machine, the first command below installs the rest and runs the main job, the function bench on the whole circuit at tt, on the drawn core. The second installs the same and runs the tests, as CI does.
 
 ```
 apt-get update && apt-get install -y --no-install-recommends make tcl && make
@@ -50,18 +51,23 @@ apt-get update && apt-get install -y --no-install-recommends make tcl && make te
 
 | Target | What it does |
 |---|---|
-| `make` | builds the sequencer for co-simulation and runs the function bench at tt |
+| `make` | builds the sequencer for co-simulation and the drawn core, and runs the function bench at tt |
+| `make layout` | draws the five blocks and the pixel into `build/layout` (GDS and Magic views) |
 | `make test` | runs the Tcl measurement tests (`tests/all.tcl`), then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=latency CORNER=ss_hot` | runs one bench at one corner, nominal only |
-| `make plots` | remakes `doc/plots/*.png` from the tt runs (needs `gnuplot-nox`) |
+| `make plots` | remakes `doc/plots/function.png` and `threshold.png` from the tt runs (needs `gnuplot-nox`) |
+| `make layout-plot` | remakes `doc/plots/pixel_layout.png` from the drawn pixel |
+| `make review` | the recorded review runs outside CI, each also a target of its own (`crossed`, `review-ramp`, `review-mismatch`, `review-noise`, `review-phase`, `review-wakeup`, `review-supply`, `mim-leak`) on `review/review.toml` |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reason for each size beside the device |
+| `layout/` | one Magic Tcl script a drawn block, and the pixel's |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `bench/` | the ngspice decks, their shared rig, and the Tcl measurements in `bench/lib/` |
-| `tests/` | tcltest cases of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tcltest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `review/` | the configuration of the review runs and crossed corners, which CI does not run |
 | `doc/` | datasheet, design-review table, design notes and plots |
