@@ -4,7 +4,8 @@
 .include $ROOT/cells/bias_switch.spice
 
 * vdiff set as a drop below vdd, shared by both copies
-Vsg vdd vdiff 0.6
+Vsg vdd vdiff_src 0.6
+Rdiff vdiff_src vdiff 100k
 
 * one copy on the ON sink's bias, one on the amplifier sink's
 * The second trips where the amplifier sits at reset, so the difference of the

@@ -9,7 +9,7 @@ bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG
  sequencer (1.2 V) ──bias_en, hold_n──► level shifters ──en, hold──► bias switch      reset switch: rst_b ◄── req_on, req_off / ack
 ```
 
-The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light (photoreceptor bench in `signoff/pixel_layout.toml`, tt). The follower copies it onto C1 (ten MIM units), and the inverting amplifier multiplies the change since its last reset by C1/C2. The floating node is the MIMs' bottom plate, one Metal5 plate under the whole array. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 6 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
+The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light (photoreceptor bench in `signoff run signoff/pixel_layout.toml`, tt, extracted). The follower copies it onto C1 (ten MIM units), and the inverting amplifier multiplies the change since its last reset by C1/C2. The floating node is the MIMs' bottom plate, one Metal5 plate under the whole array. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 6 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
 
 ## Results
 
@@ -66,7 +66,7 @@ apt-get update && apt-get install -y --no-install-recommends make tcl && make te
 | `cells/` | one SPICE subcircuit a block, with the reason for each size beside the device |
 | `layout/` | one Magic Tcl script a drawn block, and the pixel's |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `bench/` | the ngspice decks, their shared rig, and the Tcl measurements in `bench/lib/` |
+| `bench/` | the ngspice decks, their shared rig, and the Tcl measurements in `bench/lib/`, and `blocks.toml`, the blocks and benches that the sign-off and review configurations share |
 | `tests/` | tcltest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `review/` | the configuration of the review runs and crossed corners, which CI does not run |

@@ -39,7 +39,7 @@ The bench currents below set every figure on this page. The thresholds follow th
 | Bias | Current | Sets |
 |---|---|---|
 | ib_pr | 50 nA | photoreceptor gain stage |
-| ib_cas | 50 nA | cascode gate, about 0.85 V at tt |
+| ib_cas | 50 nA | cascode gate, about 0.85 V at tt (scratch operating point of the bias switch, schematic) |
 | ib_sf | 20 nA | follower into C1 |
 | ib_diff | 20 nA | change amplifier |
 | ib_on | 82 nA | ON threshold, I_on/I_diff = 4.1 |

@@ -22,7 +22,7 @@ The two centres are 4.88 um apart, as in the comparator cell. The Metal3 landing
 
 ## Short bench and results
 
-`bench/layout_change_amp.spice` drives vsf through 100 kohm and 20 fF, releases the reset through 10 kohm with a 1 us edge, loads vdiff with 10 fF for two comparator gates, and steps vsf by 3 mV. It prints the closed-loop gain `gain` = -dvdiff/dvsf. The row holds it within 8.75 to 9.7, because A sets both thresholds and the ON and OFF ratios are trimmed for it at tt, so the budget leaves it no room to move. One C1 unit more or less moves it by 10%, and a lost C2 or joined plates by far more.
+`bench/layout_change_amp.spice` drives vsf through 100 kohm and 20 fF, releases the reset through 10 kohm with a 1 us edge, loads vdiff with 10 fF for two comparator gates, and steps vsf by 3 mV. It prints the closed-loop gain `gain` = -dvdiff/dvsf. The row holds it within 8.75 to 9.7, because A sets both thresholds and the ON and OFF ratios are trimmed for it at tt, so the budget leaves it no room to move. One C1 unit more or less moves it by 10%, and a lost C2 or joined plates by far more. The extracted column is from `signoff run signoff/pixel_layout.toml`, the schematic one from `signoff sim signoff/pixel_layout.toml layout_change_amp --schematic` at the same corners.
 
 | Corner | Schematic | Extraction |
 |---|---|---|

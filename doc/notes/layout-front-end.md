@@ -54,4 +54,4 @@ The photoreceptor and follower keep their rings 0.43 um or more inside the side 
 
 ## Comparator trip difference
 
-The comparator bench reads 54.3 mV at tt for the difference of the trip levels on vb_on and on vb_diff, where n_p UT ln(3) with n_p near 1.3 would give about 37 mV. The PMOS at 20 to 60 nA is in moderate inversion, and the bench's figure corresponds to n_p of 1.9 at all three corners (50.6 mV at ss_cold and 60.9 mV at ff_hot). The drawing does not move it, and the schematic gives the same value. The threshold ratios in `bench/bias.inc` were set from the threshold bench, so they already include it. The bench's band (44 to 68 mV) is n_p of 1.9 within 10%, over the UT of 0 to 70 C.
+The comparator bench reads the difference of the trip levels on vb_on and on vb_diff. With the first ratio (60 nA against 20 nA) it gave 54.3 mV at tt, where n_p UT ln(3) with n_p near 1.3 would give about 37 mV. The PMOS at 20 to 80 nA is in moderate inversion, and the figure corresponds to n_p of 1.9 at all three corners. The drawing does not move it, and the schematic gives the same value. The threshold ratios in `bench/bias.inc` were set from the threshold bench, so they already include it. With the final ratio of 82 nA against 20 nA the band is n_p of 1.9 within 10%, over the UT of 0 to 70 C, times ln(4.1): 56 to 88 mV. `signoff run signoff/pixel_layout.toml` gives 72.0 mV at tt, 67.2 mV at ss_cold and 80.5 mV at ff_hot on the extraction.

@@ -57,7 +57,7 @@ pd comes up from the photoreceptor's own Metal3 landing of its Cc stack. The res
 
 ## Results
 
-The pixel and the five leaves pass the kit's DRC with no violation, LVS matches for all six (57 devices and 14 ports in the pixel), and the short pixel bench on the flat extraction meets both rows at every corner. The OFF step (ratio 0.5) is about 0.2 us slower than with the plain inverter, because the Schmitt trigger trips lower on a falling off_b.
+The pixel and the five leaves pass the kit's DRC with no violation, LVS matches for all six (57 devices and 14 ports in the pixel), and the short pixel bench on the flat extraction meets both rows at every corner (`signoff run signoff/pixel_layout.toml`, table below). The OFF step (ratio 0.5) is about 0.2 us slower than with the plain inverter, because the Schmitt trigger trips lower on a falling off_b.
 
 | Corner | first_us, ratio 2 | first_us, ratio 0.5 | wrong |
 |---|---|---|---|

@@ -29,7 +29,7 @@ The off_b inverter was replaced by a Schmitt trigger in the schematic, because o
 
 The off_b pad moved from the left edge to its own track next to the trigger, so the off_b track now runs only from x = 6.8 to 7.95 um and no longer passes rst_b. The req_on and req_off pads moved with their drivers by less than 0.1 um.
 
-The table gives the coupling onto off_b and off from the moving nets in the block alone, for the inverter and for the trigger.
+The table gives the coupling onto off_b and off from the moving nets in the block alone, for the inverter and for the trigger, from `signoff extract` of each version of the block (capacitance only).
 
 | From | off_b, inverter (fF) | off_b, trigger (fF) | off, inverter (fF) | off, trigger (fF) |
 |---|---|---|---|---|
