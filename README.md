@@ -66,7 +66,7 @@ apt-get update && apt-get install -y --no-install-recommends make tcl && make te
 | `cells/` | one SPICE subcircuit a block, with the reason for each size beside the device |
 | `layout/` | one Magic Tcl script a drawn block, and the pixel's |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `bench/` | the ngspice decks, their shared rig, and the Tcl measurements in `bench/lib/`, and `blocks.toml`, the blocks and benches that the sign-off and review configurations share |
+| `bench/` | the ngspice decks, their shared rig, the Tcl measurements in `bench/lib/`, and `blocks.toml`, the blocks and benches that the sign-off and review configurations share |
 | `tests/` | tcltest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `review/` | the configuration of the review runs and crossed corners, which CI does not run |
