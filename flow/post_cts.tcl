@@ -1,0 +1,11 @@
+# Timing repair on the built tree
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+
+set result [catch { detailed_placement } message]
+if { $result != 0 } {
+  error "Detailed placement after timing repair failed: $message"
+}
+check_placement -verbose
