@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= function
 CORNER   ?= tt
 
-.PHONY: all rtl layout layout-plot main sim test test-tcl signoff plots clean review crossed \
+.PHONY: all rtl layout layout-plot main sim test test-tcl signoff model model-args flow plots clean review crossed \
 	review-ramp review-mismatch review-noise review-phase review-wakeup \
 	review-supply mim-leak
 
@@ -55,10 +55,40 @@ test-tcl:
 	$(TCLSH) tests/all.tcl
 
 # every configuration, whole
-signoff: rtl layout
+signoff: rtl layout model
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Pixel model: the real-number SystemVerilog pixel and its runs, in Verilator
+VERILATOR ?= verilator
+MODEL     := $(BUILD)/model
+MODEL_SV  := $(sort $(wildcard model/*.sv))
+
+model: $(MODEL)/model_tb
+
+$(MODEL)/model_tb: $(MODEL_SV) model/bench/model_tb.sv | $(BUILD)
+	$(VERILATOR) --binary --timing --no-sched-zero-delay -O2 -j 2 --top-module model_tb -Mdir $(MODEL)/obj \
+	  -o ../model_tb $(MODEL_SV) model/bench/model_tb.sv > $(MODEL)/build.log 2>&1 \
+	  || { tail -20 $(MODEL)/build.log; exit 1; }
+
+# the model's parameters at tt, from the extracted blocks, for the runs below
+model-args: layout model
+	$(SIGNOFF) sim signoff/bhinna_pixel.toml model --corner tt --samples 0 --out $(MODEL)/args
+	{ echo "# Pixel model at tt from the extracted blocks, written by make model-args"; \
+	  cat $(MODEL)/args/spec/model/tt/plusargs.txt; } > model/typical.args
+
+# Model plots: 100 Hz flicker and the step contrast response of the pixel
+# model at tt, in doc/plots, with their figures in build/model/plots
+.PHONY: model-plots
+model-plots: model
+	$(TCLSH) model/plots.tcl
+# end of model plots
+
+# Sequencer flow: the stock OpenROAD flow on rtl/sequencer.sv, with its GDS,
+# LEF, reports and logs in build/flow
+flow:
+	sh flow/run.sh
 
 # datasheet plots from the tt runs (needs gnuplot)
 plots: rtl layout
@@ -112,3 +142,8 @@ mim-leak:
 
 clean:
 	rm -rf $(BUILD)
+
+# sequencer bench: Verilator testbench with the pixel model, and the reset test in Icarus
+.PHONY: sequencer-bench
+sequencer-bench:
+	$(TCLSH) bench/sequencer.tcl
