@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by working concrete cases through it before the circuit was designed. The table keeps each fault that was shown, with its severity, the fix and the test or run that covers it now. A second review added R2-1 and R2-2. A review of the first circuit and of the plan for the drawn core, the model and the logic added DR-11 to DR-14. A run named "not run yet" is part of the specification that has not been built, and it is listed in ``signoff/pending``.
+The plan was reviewed by working concrete cases through it before the circuit was designed. The table keeps each fault that was shown, with its severity, the fix and the test or run that covers it now. A second review added R2-1 and R2-2. A review of the first circuit and of the plan for the drawn core, the model and the logic added DR-11 to DR-14.
 
 .. list-table::
    :header-rows: 1
@@ -36,17 +36,17 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - A 0.4 us wake drop between clock edges, with outputs that change at once, would close the switch on an unbiased amplifier and re-arm with no count. The result is a burst of false ON requests.
      - degrades margin
      - wake passes two flip-flops, both outputs come from registers, and a sampled low clears the sequence.
-     - function bench, whose 0.4 us drop spans a clock edge, so the sequencer clears and re-arms. The sequencer bench with 0.3, 1 and 1.5 us drops is not run yet.
+     - function bench, whose 0.4 us drop spans a clock edge, so the sequencer clears and re-arms. The sequencer bench drops wake for 0.3, 1 and 1.5 us while counting and while armed, and checks that both outputs clear two edges after the first low sample.
    * - DR-6
      - A count of 0 releases hold while the bias lines settle. A decrement ahead of the zero test turns 0 into 256 cycles. A count changed mid-run can wrap.
      - degrades margin
      - The count is loaded once at wake and raised to 8 when smaller, and the zero test comes before the decrement.
-     - The least count, 0 (loaded as 8), arms the pixel 11.5 us after wake with no spurious request at every corner and both logic supplies (``make review-wakeup``, extracted pixel). The sequencer bench with counts 0, 1, 8, 32, 95 and 255 is not built yet.
+     - The least count, 0 (loaded as 8), arms the pixel 11.5 us after wake with no spurious request at every corner and both logic supplies (``make review-wakeup``, extracted pixel). The sequencer bench runs counts 0, 1, 8, 32, 95 and 255 and a count changed while counting, and checks every release edge.
    * - DR-7
      - The OFF output falls on its small sink, so the OFF delay is a few microseconds. On a fast ramp that delay reads as a higher threshold, and a slow ramp costs CPU time.
      - degrades margin, CI time
      - ON and OFF delays are budgeted apart. The threshold ramp has a 1 ms time constant, which by estimate (delay over time constant) keeps the ramp error under 0.2% contrast at 4 us of delay.
-     - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates (``make review-ramp``, schematic) misses the 0.5% agreement: on the extracted pixel a ramp three times slower reads 0.9 to 1.3% lower at tt and ss_hot, because the comparator's delay on a slow ramp grows as 1/sqrt(rate). It is listed in ``signoff/pending``.
+     - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates (``make review-ramp``, schematic) misses the 0.5% agreement: on the extracted pixel a ramp three times slower reads 0.9 to 1.3% lower at tt and ss_hot, because the comparator's delay on a slow ramp grows as 1/sqrt(rate). Three recorded attempts did not close it without a new comparator, and it is listed in ``signoff/pending`` as out of reach.
    * - DR-8
      - Counted in contrast rather than ln units, the mismatch budget left a 30-sample estimate near the 4.5% limit.
      - degrades margin
@@ -91,4 +91,4 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - A decrement placed before the zero test changes nothing in this sequencer, because the nonblocking test reads the old count. A bench that checks only bounds also passes a release one edge early.
      - a planted fault that cannot be caught
      - The sequencer bench checks the exact edge on which hold_n rises, max(N, 8) + 1 edges after bias_en, for every count, and the planted slip moves that edge.
-     - sequencer bench and its planted fault, not built yet (listed in ``signoff/pending``).
+     - sequencer bench (``bench/sequencer_tb.sv``) in ``signoff/bhinna_pixel.toml``, and the planted fault that drops the floor of 8 (``tests/faults/sequencer_floor.patch``), which makes counts 0 and 1 release 8 and 7 edges early.

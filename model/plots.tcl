@@ -10,26 +10,25 @@ namespace eval plots {
     variable periods 4
     variable jobs 3
 
-    # Threshold sigma over the 297 samples of make review-mismatch at tt
-    # (extracted pixel) that finished. Three of its 300 samples stopped.
+    # threshold sigma of make review-mismatch at tt, extracted pixel
     variable sigma {on 2.58 off 1.69}
-    variable sigma_run "make review-mismatch, tt, 297 samples, extracted pixel"
+    variable sigma_run "make review-mismatch, tt, 300 samples, extracted pixel"
 }
 
 # Normal distribution
 
-# Cumulative normal distribution, from the Chebyshev fit of erfc in
-# Numerical Recipes (section 6.2), whose fractional error is below 1.2e-7
+# Cumulative normal distribution, from the rational approximation of erf in
+# Abramowitz and Stegun, Handbook of Mathematical Functions, 7.1.26, whose
+# error is below 1.5e-7
 proc plots::phi {x} {
     if {![waves::is_number $x]} {
         error "phi needs a number, not \"$x\""
     }
     set z [expr {abs($x) / sqrt(2.0)}]
-    set t [expr {1.0 / (1.0 + 0.5 * $z)}]
-    set series [expr {-1.26551223 + $t * (1.00002368 + $t * (0.37409196 + $t * (0.09678418
-        + $t * (-0.18628806 + $t * (0.27886807 + $t * (-1.13520398 + $t * (1.48851587
-        + $t * (-0.82215223 + $t * 0.17087277))))))))}]
-    set tail [expr {0.5 * $t * exp(-$z * $z + $series)}]
+    set t [expr {1.0 / (1.0 + 0.3275911 * $z)}]
+    set series [expr {$t * (0.254829592 + $t * (-0.284496736 + $t * (1.421413741
+        + $t * (-1.453152027 + $t * 1.061405429))))}]
+    set tail [expr {0.5 * $series * exp(-$z * $z)}]
     return [expr {$x >= 0 ? 1.0 - $tail : $tail}]
 }
 

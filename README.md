@@ -13,7 +13,7 @@ The photoreceptor turns the photocurrent into a voltage that moves about 32 mV p
 
 ## Results
 
-The pixel core is drawn by Magic scripts in `layout/` (29.84 x 29.70 um, 886 um²). `signoff run signoff/pixel_layout.toml` ends SIGNOFF PASS, with zero DRC errors and an LVS match on the five blocks and the pixel. In `signoff run signoff/bhinna_pixel.toml` every deck that instantiates the pixel runs its flat extraction, and every block bench runs its block's extraction. The level shifters, the bias switch and the logic buffers are not drawn and stay on their schematics, so signoff's table says "on the schematic" for those rows. The figures below are that run's at tt, extracted, with the bench named in each row. The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
+The pixel core is drawn by Magic scripts in `layout/` (29.84 x 29.70 um, 886 um²). `signoff run signoff/pixel_layout.toml` ends SIGNOFF PASS, with zero DRC errors and an LVS match on the five blocks and the pixel. In `signoff run signoff/bhinna_pixel.toml` every deck that instantiates the pixel runs its flat extraction, and every block bench runs its block's extraction. The level shifters, the bias switch and the logic buffers are not drawn and stay on their schematics, so signoff's table says "on the schematic" for those rows. The figures below are that run's at tt, with the bench and the source named in each row (extracted pixel unless the row says otherwise). The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
 
 | Row of the specification | Limit | tt | Run |
 |---|---|---|---|
@@ -33,8 +33,15 @@ The pixel core is drawn by Magic scripts in `layout/` (29.84 x 29.70 um, 886 um�
 | Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.079 nA | powerdown bench |
 | Function errors, whole circuit | 0 | 0 | function bench, sequencer in Icarus |
 | Drift of the stored level (the project's own row) | within 3 mV/ms | -0.04 mV/ms | drift bench |
+| Model latency against the transistors, twofold rise | within 20% | 2.0% | model bench, model and extracted |
+| Model latency against the transistors, twofold fall | within 20% | 8.5% | model bench, model and extracted |
+| Model's ON and OFF thresholds (the project's own rows) | 15 to 30% | 23.0% and 20.6% | model bench, model |
+| Sequencer bench failures | 0 | 0 | sequencer bench, RTL with the model in Verilator |
+| Unknown outputs after reset | 0 | 0 | sequencer bench, Icarus |
+| Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 | 6.01 ns and 0.096 ns | flow bench, routed sequencer |
+| Routing, DRC and antenna violations | 0 | 0 | flow bench, routed sequencer |
 
-That run takes every bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and every row above is met at every corner. The datasheet (`doc/datasheet.md`) gives the least and greatest values, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, supply steps). The model, the sequencer's own bench and its flow are not built yet, so their rows are open and the run ends SIGNOFF OPEN.
+That run takes every pixel bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and every row above is met at every corner. The sequencer's bench and flow run once, at the logic's own corners. The datasheet (`doc/datasheet.md`) gives the least and greatest values, the model's parameters at each corner, its flicker responses and contrast-response curve, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, supply steps).
 
 ## Sign-off
 
@@ -42,11 +49,11 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 
 ## Set-up and use
 
-The machine image carries ngspice, Icarus Verilog, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. On a fresh machine, the first command below installs the rest and runs the main job, the function bench on the whole circuit at tt, on the drawn core. The second installs the same and runs the tests, as CI does.
+The machine image carries ngspice, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. On a fresh machine, the first command below installs the rest and runs the main job, the function bench on the whole circuit at tt, on the drawn core. The second installs the same and runs the tests, as CI does.
 
 ```
-apt-get update && apt-get install -y --no-install-recommends make tcl && make
-apt-get update && apt-get install -y --no-install-recommends make tcl && make test
+apt-get update && apt-get install -y --no-install-recommends make tcl g++ && make
+apt-get update && apt-get install -y --no-install-recommends make tcl g++ && make test
 ```
 
 | Target | What it does |
@@ -55,6 +62,11 @@ apt-get update && apt-get install -y --no-install-recommends make tcl && make te
 | `make layout` | draws the five blocks and the pixel into `build/layout` (GDS and Magic views) |
 | `make test` | runs the Tcl measurement tests (`tests/all.tcl`), then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=latency CORNER=ss_hot` | runs one bench at one corner, nominal only |
+| `make model` | builds the pixel model and its runs with Verilator into `build/model` |
+| `make model-args` | rewrites `model/typical.args`, the model's parameters at tt from the extracted blocks |
+| `make model-plots` | remakes `doc/plots/flicker.png` and `contrast_response.png` from the model (needs `gnuplot-nox`) |
+| `make sequencer-bench` | runs the sequencer's Verilator bench with the model and its reset test in Icarus |
+| `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` |
 | `make plots` | remakes `doc/plots/function.png` and `threshold.png` from the tt runs (needs `gnuplot-nox`) |
 | `make layout-plot` | remakes `doc/plots/pixel_layout.png` from the drawn pixel |
 | `make review` | the recorded review runs outside CI, each also a target of its own (`crossed`, `review-ramp`, `review-mismatch`, `review-noise`, `review-phase`, `review-wakeup`, `review-supply`, `mim-leak`) on `review/review.toml` |
@@ -66,7 +78,9 @@ apt-get update && apt-get install -y --no-install-recommends make tcl && make te
 | `cells/` | one SPICE subcircuit a block, with the reason for each size beside the device |
 | `layout/` | one Magic Tcl script a drawn block, and the pixel's |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `bench/` | the ngspice decks, their shared rig, the Tcl measurements in `bench/lib/`, and `blocks.toml`, the blocks and benches that the sign-off and review configurations share |
+| `model/` | the real-number pixel model, one module a stage, its runs in `model/bench/` and its parameters at tt |
+| `flow/` | the sequencer's stock OpenROAD flow: configuration, constraints and the script that runs it |
+| `bench/` | the ngspice decks, their shared rig, the command benches (model, sequencer, flow), the sequencer's testbenches, the Tcl measurements in `bench/lib/`, and `blocks.toml`, the blocks and benches that the sign-off and review configurations share |
 | `tests/` | tcltest cases of the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `review/` | the configuration of the review runs and crossed corners, which CI does not run |

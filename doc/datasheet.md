@@ -2,7 +2,7 @@
 
 bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises ON when the light on its photodiode has risen by about 22% since its last event, and OFF when it has fallen by about 24%. Both thresholds are set by bias-current ratios alone. The core runs on sg13_hv devices from a 3.0 to 3.6 V rail. A wake-up sequencer at 1.2 V and two level shifters bring it out of power-down.
 
-The pixel core is drawn in Magic (`layout/`, 29.84 x 29.70 um, 886 um²) and passes the kit's DRC and LVS in `signoff run signoff/pixel_layout.toml`. Every figure under Performance comes from `signoff run signoff/bhinna_pixel.toml`, in which each deck that instantiates the pixel runs its flat extraction (wiring capacitance of the drawn core included), and the block benches run their block's own extraction. The level shifters, the bias switch and the logic buffers around the core are not drawn and stay on their schematics, so signoff's table marks those rows "on the schematic". Figures from other runs name their run. The real-number model, the sequencer's own bench and its flow are not built yet.
+The pixel core is drawn in Magic (`layout/`, 29.84 x 29.70 um, 886 um²) and passes the kit's DRC and LVS in `signoff run signoff/pixel_layout.toml`. Every figure under Performance comes from `signoff run signoff/bhinna_pixel.toml`, in which each deck that instantiates the pixel runs its flat extraction (wiring capacitance of the drawn core included), and the block benches run their block's own extraction. The level shifters, the bias switch and the logic buffers around the core are not drawn and stay on their schematics, so signoff's table marks those rows "on the schematic". The table's Source column says whether a figure comes from the extracted pixel, from the real-number model (on block figures of the extracted blocks), or from the sequencer's RTL and routed layout. Figures from other runs name their run.
 
 ## Operating conditions
 
@@ -67,35 +67,119 @@ The bench currents below set every figure on this page. The thresholds follow th
 | bias_en | 1 | output | registered, to the en shifter |
 | hold_n | 1 | output | registered, to the hold shifter |
 
+hold_n rises exactly max(hold_cycles, 8) + 1 clock edges after the edge on which bias_en rises. The least count that meets the wake-up rows is 0 at every corner, which the sequencer raises to 8 and which arms the pixel 11.5 us after the wake request (least-count review run below).
+
+**Bench.** `bench/sequencer_tb.sv` runs the RTL with the pixel model (typical parameters from `model/typical.args`, written by `make model-args`) in Verilator. It runs counts 0, 1, 8, 32, 95 and 255 and a count changed while counting, checks the exact edge of every release, steps the light by two each way while hold is high and fails on any request before arming, and checks that an armed pixel answers a step of each polarity. Wake drops of 0.3, 1 and 1.5 us while counting and while armed are placed against the clock edges, and for each the bench works out which edges sample it low, so both outputs must clear two edges after the first such sample and the count must restart after the last. A reset test in Icarus (`bench/sequencer_reset_tb.sv`) drives unknown and toggling inputs and fails on any unknown output during and after reset. In `signoff run signoff/bhinna_pixel.toml` the bench gives 0 failures and the reset test 0 unknown outputs. With the floor of 8 dropped (a planted fault) the bench fails 18 checks.
+
+**Flow.** `flow/run.sh` takes the RTL through the kit's stock OpenROAD flow scripts (synthesis with Yosys and slang, floorplan, placement, clock tree, routing, fill) on a 100 x 100 um block, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate on cells and nets. The clock is constrained at 10 ns, a hundred times the product's rate, so that the slack shows the room that the logic leaves. Timing is read at each corner in its own OpenROAD session on the routed block and its extracted parasitics, and the routed GDS goes through the kit's maximal KLayout DRC deck. That deck's global density rules are turned off, because they judge a whole chip after fill and not a block. The sequencer is 56 cells and 1025 um² after synthesis (1261 um², 37% of the core after routing, with the clock tree and hold buffers). Its routed GDS and LEF stay in `build/flow`.
+
+| Figure | Slow | Fast | Worst |
+|---|---|---|---|
+| Setup slack | 6.01 ns | 7.07 ns | 6.01 ns |
+| Hold slack | 0.292 ns | 0.096 ns | 0.096 ns |
+
+Routing, antenna and DRC violations are 0. Both corners use the nominal parasitics, because the platform's extraction rules carry one model.
+
 ## Performance
 
-From `signoff run signoff/bhinna_pixel.toml`, extracted pixel. Least and greatest are over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the row's own conditions.
+From `signoff run signoff/bhinna_pixel.toml`. Least and greatest are over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and the row's own conditions. The sequencer's rows run once, at the logic's own corners.
 
-| Figure | Limit | tt | Least | Greatest |
+| Figure | Limit | tt | Least | Greatest | Source |
+|---|---|---|---|---|---|
+| ON threshold at 1 nA | 15 to 30% | 22.0% | 20.3% | 24.7% | extracted |
+| OFF threshold at 1 nA | 15 to 30% | 23.7% | 22.2% | 25.0% | extracted |
+| ON threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 3.16% | 3.16% | 3.35% | extracted |
+| OFF threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 1.95% | 1.95% | 2.07% | extracted |
+| Latency of a twofold rise at 1 nA | at most 20 us | 2.16 us | 1.97 us | 2.48 us | extracted |
+| Latency of a twofold fall at 1 nA | at most 20 us | 5.26 us | 5.05 us | 5.50 us | extracted |
+| Requests of the wrong polarity in the 50 us after the first | 0 | 0 | 0 | 0 | extracted |
+| Requests of the right polarity per twofold step | recorded | 1 | 1 | 1 | extracted |
+| Photoreceptor overshoot, 1 and 10 nA | at most 15% | 2.1% (10 nA) | 0.0% | 2.3% | extracted |
+| Photoreceptor overshoot, 10 pA, 100 pA and 30 nA | recorded | 2.2% (30 nA) | 0.0% | 2.5% | extracted |
+| Change amplifier overshoot, feedback closed | at most 15% | 0.0% | 0.0% | 0.0% | extracted |
+| Release step of vdiff when the reset switch opens | spread at most 5 mV | -23.3 mV | -23.3 mV | -21.1 mV | extracted |
+| Drift of vdiff in an armed pixel, positive toward OFF | within 3 mV/ms | -0.04 mV/ms | -2.35 mV/ms | +0.005 mV/ms | extracted |
+| Start-up glitches, both supply orders, vdd 3.0 and 3.6 V, vddl 1.08 and 1.32 V | 0 | 0 | 0 | 0 | extracted |
+| Wake request to armed, steady 1 nA, default count | at most 100 us | 35.5 us | 35.5 us | 35.5 us | extracted, sequencer in Icarus |
+| Requests in the 50 us after arming | 0 | 0 | 0 | 0 | extracted, sequencer in Icarus |
+| Active power at 1 nA, from vdd | at most 1.5 uW (tt) | 0.463 uW | | | extracted |
+| Power-down current at 70 C, dark (tt, ss_hot, ff_hot) | at most 5 nA | 0.079 nA | 0.062 nA | 0.173 nA | extracted |
+| Function bench errors | 0 | 0 | 0 | 0 | extracted, sequencer in Icarus |
+| Model latency against the transistors, twofold rise at 1 nA | within 20% | 2.0% | 0.9% | 3.5% | model and extracted |
+| Model latency against the transistors, twofold fall at 1 nA | within 20% | 8.5% | 8.1% | 9.9% | model and extracted |
+| Model's ON threshold, 1 ms ramp at 1 nA | 15 to 30% | 23.0% | 21.7% | 25.4% | model |
+| Model's OFF threshold, 1 ms ramp at 1 nA | 15 to 30% | 20.6% | 19.0% | 21.7% | model |
+| Sequencer bench failures | 0 | 0 | | | RTL with the model, Verilator |
+| Unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
+| Worst setup slack, slow and fast corners, 5% derate, 10 ns clock | at least 0 | 6.01 ns | | | routed sequencer |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.096 ns | | | routed sequencer |
+| Routing, DRC and antenna violations | 0 | 0 | | | routed sequencer |
+
+The drift row is the project's own and holds the leak rate of the stored level. Its sign is toward ON: the reset switch's and the dummy's p+ junctions sit in the n-well at vdd and charge the floating node. At ff_hot and ss_hot an armed pixel under steady light drifts about 2 to 2.4 mV/ms, so it raises a background ON event every 25 to 30 ms, the time it takes to cover the 58 to 60 mV between its armed level and the ON trip (table below). Note that the extraction gives the dummy PMOS, whose two ends are one net, 1.2 um² of source junction where the drawing has 0.1 um², so the hot figures read high by up to about 0.7 mV/ms (see the change amplifier's layout note).
+
+The two rows on the model's thresholds are the project's own too. They hold the specification's window on a prediction made from the block figures alone, so a slip in a block that moves a threshold shows there as well as on the pixel.
+
+**Leak rate.** The drift row gives the leak of the stored level at each corner. The time to a background event is the distance from the armed level to the trip level of the comparator that the drift approaches, divided by the drift. The distances are the model bench's block figures (trip level less the release step) in the same run.
+
+| Corner | Drift | Toward | Distance to trip | Time to a background event |
 |---|---|---|---|---|
-| ON threshold at 1 nA | 15 to 30% | 22.0% | 20.3% | 24.7% |
-| OFF threshold at 1 nA | 15 to 30% | 23.7% | 22.2% | 25.0% |
-| ON threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 3.16% | 3.16% | 3.35% |
-| OFF threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 1.95% | 1.95% | 2.07% |
-| Latency of a twofold rise at 1 nA | at most 20 us | 2.16 us | 1.97 us | 2.48 us |
-| Latency of a twofold fall at 1 nA | at most 20 us | 5.26 us | 5.05 us | 5.50 us |
-| Requests of the wrong polarity in the 50 us after the first | 0 | 0 | 0 | 0 |
-| Requests of the right polarity per twofold step | recorded | 1 | 1 | 1 |
-| Photoreceptor overshoot, 1 and 10 nA | at most 15% | 2.1% (10 nA) | 0.0% | 2.3% |
-| Photoreceptor overshoot, 10 pA, 100 pA and 30 nA | recorded | 2.2% (30 nA) | 0.0% | 2.5% |
-| Change amplifier overshoot, feedback closed | at most 15% | 0.0% | 0.0% | 0.0% |
-| Release step of vdiff when the reset switch opens | spread at most 5 mV | -23.3 mV | -23.3 mV | -21.1 mV |
-| Drift of vdiff in an armed pixel, positive toward OFF | within 3 mV/ms | -0.04 mV/ms | -2.35 mV/ms | +0.005 mV/ms |
-| Start-up glitches, both supply orders, vdd 3.0 and 3.6 V, vddl 1.08 and 1.32 V | 0 | 0 | 0 | 0 |
-| Wake request to armed, steady 1 nA, default count | at most 100 us | 35.5 us | 35.5 us | 35.5 us |
-| Requests in the 50 us after arming | 0 | 0 | 0 | 0 |
-| Active power at 1 nA, from vdd | at most 1.5 uW (tt) | 0.463 uW | | |
-| Power-down current at 70 C, dark (tt, ss_hot, ff_hot) | at most 5 nA | 0.079 nA | 0.062 nA | 0.173 nA |
-| Function bench errors | 0 | 0 | 0 | 0 |
+| tt | -0.041 mV/ms | ON | 47.8 mV | about 1.2 s |
+| ss_cold | +0.005 mV/ms | OFF | 49.3 mV | about 10 s |
+| ss_hot | -2.065 mV/ms | ON | 60.2 mV | 29 ms |
+| ff_cold | -0.008 mV/ms | ON | 40.7 mV | about 5 s |
+| ff_hot | -2.349 mV/ms | ON | 57.7 mV | 25 ms |
 
-The drift row is the project's own and holds the leak rate of the stored level. Its sign is toward ON: the reset switch's and the dummy's p+ junctions sit in the n-well at vdd and charge the floating node. At ff_hot and ss_hot an armed pixel under steady light drifts about 2 to 2.4 mV/ms, so with about 235 mV of vdiff per ln unit of light and an ON threshold of 0.2 ln units it raises a background ON event about every 20 ms. Note that the extraction gives the dummy PMOS, whose two ends are one net, 1.2 um² of source junction where the drawing has 0.1 um², so the hot figures read high by up to about 0.7 mV/ms (see the change amplifier's layout note).
+The function bench runs the whole circuit with the sequencer co-simulated in Icarus. It wakes the pixel, steps the light up and down by two, drops wake for 0.4 us across a clock edge, powers the pixel down while an ON request waits for its acknowledge, wakes it again for an OFF event and powers it down. Both plots below are from the tt runs of `signoff sim` (extracted pixel), made by `make plots` with `doc/plots/plots.gp`. Each threshold ramp stops once its first request is up.
 
-The function bench runs the whole circuit with the sequencer co-simulated in Icarus. It wakes the pixel, steps the light up and down by two, drops wake for 0.4 us across a clock edge, powers the pixel down while an ON request waits for its acknowledge, wakes it again for an OFF event and powers it down. `doc/plots/function.png` shows the tt run, and `doc/plots/threshold.png` shows the two threshold ramps at tt. Both are made by `make plots` with `doc/plots/plots.gp`.
+![Function bench at tt](plots/function.png)
+
+![Threshold ramps at tt](plots/threshold.png)
+
+## Pixel model
+
+The model in `model/` is a real-number SystemVerilog pixel with one module a stage, advanced on a fixed 10 ns step in Verilator. Its voltages are relative to their levels at 1 nA and at reset.
+
+| Stage | Equation | Parameters from |
+|---|---|---|
+| photoreceptor | tau² vpr'' + 2 zeta tau vpr' + vpr = g ln(iph / 1 nA), with tau and zeta taken at 100 pA, 1 nA and 10 nA and interpolated in log(iph), so the pole follows the light | 20% steps at the three levels, fitted as a second-order response |
+| follower | tau_sf vsf' + vsf = k_sf vpr | a twofold step's swing of vpr, each way |
+| change amplifier | vdiff = 0 in reset, the release step when the switch opens, then tau_A vdiff' + vdiff = release - A (vsf - vsf at release), with A and tau_A for each direction | the same steps |
+| comparators | trip when vdiff has stayed past the trip level for the delay | DC sweeps for the levels, a twofold step's approach for the delays |
+| reset switch | requests gated by hold and en, reset held while ack, hold or !en, and for the refractory time after the last of them falls | ack pulse into the block |
+
+The model bench (`bench/model.tcl`) runs the three block decks (`bench/model_photoreceptor.spice`, `model_chain.spice`, `model_comparator.spice`) at the corner on the extracted blocks, passes the figures to the model as plusargs, runs the model's twofold steps at 1 nA, and runs the latency deck on the extracted pixel in the same folder. The note on the model latency records how its time constants came to be read.
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| photoreceptor gain, mV per e-fold | 32.3 | 29.3 | 37.5 | 29.2 | 37.4 |
+| tau and zeta at 100 pA | 0.96 us, 3.32 | 0.93 us, 3.38 | 1.21 us, 3.32 | 0.80 us, 3.24 | 1.03 us, 3.25 |
+| tau and zeta at 1 nA | 0.23 us, 1.46 | 0.22 us, 1.50 | 0.28 us, 1.51 | 0.20 us, 1.39 | 0.25 us, 1.41 |
+| tau and zeta at 10 nA | 73 ns, 0.70 | 70 ns, 0.72 | 88 ns, 0.72 | 63 ns, 0.68 | 80 ns, 0.68 |
+| follower gain, time constant | 0.797, 52 ns | 0.801, 49 ns | 0.785, 62 ns | 0.805, 46 ns | 0.787, 57 ns |
+| amplifier gain, ON / OFF | 9.08 / 9.05 | 9.18 / 9.16 | 9.16 / 9.13 | 8.96 / 8.91 | 8.90 / 8.82 |
+| amplifier time constant, ON / OFF | 1.56 / 1.22 us | 1.48 / 1.17 us | 1.82 / 1.44 us | 1.38 / 1.09 us | 1.69 / 1.32 us |
+| release step | -22.5 mV | -21.9 mV | -21.2 mV | -22.5 mV | -20.2 mV |
+| ON trip level from reset, delay | -70.3 mV, 0.67 us | -66.2 mV, 0.63 us | -81.4 mV, 0.70 us | -63.3 mV, 0.65 us | -77.9 mV, 0.73 us |
+| OFF trip level from reset, delay | +30.2 mV, 2.71 us | +27.3 mV, 2.52 us | +34.1 mV, 2.61 us | +27.7 mV, 2.84 us | +34.6 mV, 2.92 us |
+| refractory time | 5.83 us | 5.02 us | 5.04 us | 6.64 us | 6.66 us |
+| model latency, rise / fall | 2.20 / 4.81 us | 2.12 / 4.57 us | 2.51 / 4.91 us | 2.01 / 4.76 us | 2.41 / 5.05 us |
+| transistor latency, rise / fall | 2.16 / 5.26 us | 2.05 / 5.05 us | 2.48 / 5.34 us | 1.97 / 5.28 us | 2.39 / 5.50 us |
+
+The model's OFF latency is short by 8 to 10% at every corner, and its OFF threshold on a 1 ms ramp reads about 3% below the transistors'. A trip level with one delay does not carry the current-starved comparator's longer delay on a slow ramp (see the note on the ramp error).
+
+**Flicker.** `make model-plots` runs the model at tt (parameters of `model/typical.args`) under light that swings sinusoidally at 100 Hz around 100 pA, 1 nA and 10 nA, and counts the events of each polarity over four periods after a warm-up period. A swing of ±10% moves the log intensity by 0.20 ln units peak to peak, just short of the ON threshold, and raises nothing. ±25% raises one ON event in each rising half period and one OFF event in each falling half, and ±50% raises 4.5 ON and 4 OFF events. No event of the wrong polarity came in any case. The three light levels give the same counts, because at 100 Hz even the photoreceptor at 100 pA (2 zeta tau of about 6.4 us) follows the light, and the refractory time of about 6 us is far shorter than a half period.
+
+| Depth | ON per rising half | OFF per falling half |
+|---|---|---|
+| ±10% | 0 | 0 |
+| ±25% | 1 | 1 |
+| ±50% | 4.5 | 4 |
+
+![Flicker responses](plots/flicker.png)
+
+**Contrast response.** The curve gives the probability that a step of light from 1 nA raises an event of its polarity, against the step's contrast. The model at tt finds the least step that fires by bisection (22.6% up, 20.3% down). The spread over pixels is the threshold sigma of the 300-sample mismatch run at tt (2.58% ON and 1.69% OFF, review runs below), applied as a normal distribution around the model's threshold.
+
+![Contrast-response curve](plots/contrast_response.png)
 
 ## Drawn core
 
@@ -140,13 +224,13 @@ Every step raised one request of its own polarity and none of the other, and no 
 | tt | 22.0% | 21.1% | 23.7% | 22.5% |
 | ss_hot | 24.5% | 23.1% | 22.2% | 21.3% |
 
-The two rates differ by 0.9 to 1.3% contrast, more than the 0.5% that the design review allows, so this item stays open in `signoff/pending`. The comparator is current-starved, and on a slow ramp its delay grows as 1/sqrt(rate), so the 1 ms ramp reads high. If that law holds, the static thresholds lie about 2 to 3% below the figures under Performance (tt: about 20% ON and 21% OFF), still inside 15 to 30%. See the note on the ramp error.
+The two rates differ by 0.9 to 1.3% contrast, more than the 0.5% that the design review allows, so this item stays open in `signoff/pending`. The comparator is current-starved, and on a slow ramp its delay grows as 1/sqrt(rate), so the 1 ms ramp reads high. A 9 ms ramp at tt reads 20.6% ON and 21.9% OFF, and following that law from the three ramps, the static thresholds at tt are about 20.1% ON and 21.3% OFF, still inside 15 to 30%. Three attempts (more comparator current, an earlier Schmitt trip, a slower bench ramp) did not bring the agreement within 0.5% without a new comparator, and the note on the ramp error records them.
 
-**Mismatch, 300 samples** (`make review-mismatch`, `signoff/bhinna_pixel.toml`). The run is incomplete. Three of the 300 samples at tt (116, 179 and 241) stopped with ngspice's "timestep too small" during their rising ramp, so signoff gave no statistic, and the item stays open in `signoff/pending`. The samples that ran give:
+**Mismatch, 300 samples** (`make review-mismatch`, `signoff/bhinna_pixel.toml`). All 600 samples ran, after the threshold bench was changed to stop each ramp at its first request (see the note on the mismatch samples):
 
 | Corner | Samples | ON mean | ON sigma | OFF mean | OFF sigma |
 |---|---|---|---|---|---|
-| tt | 297 | 22.1% | 2.58% | 23.8% | 1.69% |
+| tt | 300 | 22.1% | 2.58% | 23.8% | 1.69% |
 | ss_cold | 300 | 21.0% | 2.77% | 24.7% | 1.81% |
 
 Both sigmas are well inside 4.5%, and below the 30-sample figures under Performance, as the design review expected of a 30-sample estimate. Single samples reach 12.3% ON and 30.7% OFF at ss_cold, outside the window that the nominal thresholds must meet.
@@ -192,7 +276,6 @@ The floating node follows vdd, so the speed of the move does not matter. The rai
 
 **Series resistor of the MIM** (`make mim-leak`). Eleven 2.6 x 2.6 um cap_cmim units on a node with no DC path and no transistor: with the node on their top plates it lost 0.78 mV/ms (about 90 fA at tt), and on their bottom plates it did not move. The floating node is therefore on the bottom plates (see the note on the MIM series resistor).
 
-## Not measured yet
+## Not met
 
-- The real-number model, its latency agreement with the transistors, and the 100 Hz flicker and contrast-response curves.
-- The sequencer's own bench and reset test, and its flow.
+One review run is recorded as a failure and stays open in `signoff/pending`: the second ramp rate, which three attempts showed out of reach with this comparator (see Review runs).

@@ -20,4 +20,12 @@ The differences of 0.6 to 0.85% contrast are more than the 0.5% that the design 
 
 The differences grew to 0.9 to 1.3%. The Schmitt trigger trips lower on a falling off_b, so the OFF comparator's output has further to go on a slow ramp.
 
-**Status.** Open, and listed in `signoff/pending`. If the error scales as 1/sqrt(rate), the static thresholds are the 1 ms figures less the difference divided by 0.42, that is about 2 to 3% contrast lower on the drawn pixel (tt: about 20% ON and 21% OFF), still well inside 15 to 30%. The CI threshold figures therefore read high by about that much. A slower ramp in CI would cost three times the threshold bench's time, which is most of the run.
+**Probe.** A scratch copy of the extracted tt runs that also wrote vdiff and both comparator outputs (not kept) shows three parts. vdiff lags the light by a constant 0.35 mV on the 1 ms ramp, about 1.5 us of the chain's own lag. Near the ON trip the comparator's rising output pulls vdiff back through its PMOS's gate-drain capacitance, because the closed amplifier has an output resistance of some tens of megohms at these rates: vdiff moves 1.9 mV for the last 0.01 ln units of light instead of 2.3 mV, and the faster ramp needs 0.5 mV more of it before req_on rises. On the OFF side off_b falls on its 10.5 nA sink from 3.29 V to the Schmitt trigger's 1.27 V, and the 1 ms ramp needs 2.1 mV more overdrive than the 3 ms ramp before req_off rises. The ON and OFF differences are therefore the comparators' own, as the analysis says.
+
+**Attempt 1.** ib_diff, ib_on and ib_off raised together, keeping their ratios, in a scratch copy of the bias file (`signoff sim review/review.toml threshold --corner tt`, extracted pixel). Twice the current gave differences of 0.71% (ON) and 0.83% (OFF), and four times 0.55% and 0.62%, about the 1/sqrt(current) that the analysis expects. The ON threshold left the ratio law as the comparator PMOS left weak inversion, 28.5% and then 38.5% at tt, and four times costs 150 nA more, about 0.5 uW.
+
+**Attempt 2.** The Schmitt trigger's PMOS widened from 0.6 to 2 um, so that off_b trips earlier on its way down (scratch copy of the reset switch, schematic, tt). The OFF difference went from 0.88% to 0.98%. Most of the delay is spent while off_b leaves its rail on an overdrive of a few millivolts, not on the swing to the trip point.
+
+**Attempt 3.** A slower ramp for the bench itself: 3 ms against 9 ms (`signoff sim signoff/bhinna_pixel.toml threshold --corner tt --at tau=3e-3,9e-3`, extracted pixel, with the deck then at reltol 5e-5 and a 100 ns step) reads 21.09% and 20.61% ON, 22.52% and 21.94% OFF. The differences of 0.48% and 0.58% are about 1/sqrt(3) of those between 1 ms and 3 ms, so the law holds, and even this pair misses on OFF while it triples the threshold bench's share of CI.
+
+**Status.** Out of reach with this comparator, and listed in `signoff/pending` with its best figure, 0.94% (ON) and 1.14% (OFF) at tt between 1 ms and 3 ms. Agreement within 0.5% needs a comparator whose output leaves its rail on a smaller overdrive (a cascode against the kickback, or positive feedback), which is a new comparator design. Following the 1/sqrt law from the three ramps, the static thresholds at tt are about 20.1% ON and 21.3% OFF, so the CI figures at 1 ms read high by about 2%, still well inside 15 to 30%.
