@@ -67,7 +67,8 @@ MODEL_SV  := $(sort $(wildcard model/*.sv))
 
 model: $(MODEL)/model_tb
 
-$(MODEL)/model_tb: $(MODEL_SV) model/bench/model_tb.sv | $(BUILD)
+$(MODEL)/model_tb: $(MODEL_SV) model/bench/model_tb.sv
+	mkdir -p $(MODEL)
 	$(VERILATOR) --binary --timing --no-sched-zero-delay -O2 -j 2 --top-module model_tb -Mdir $(MODEL)/obj \
 	  -o ../model_tb $(MODEL_SV) model/bench/model_tb.sv > $(MODEL)/build.log 2>&1 \
 	  || { tail -20 $(MODEL)/build.log; exit 1; }
