@@ -41,7 +41,7 @@ The pixel core is drawn by Magic scripts in `layout/` (29.84 x 29.70 um, 886 umÂ
 | Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 | 6.01 ns and 0.096 ns | flow bench, routed sequencer |
 | Routing, DRC and antenna violations | 0 | 0 | flow bench, routed sequencer |
 
-That run takes every pixel bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and every row above is met at every corner. The sequencer's bench and flow run once, at the logic's own corners. The datasheet (`doc/datasheet.md`) gives the least and greatest values, the model's parameters at each corner, its flicker responses and contrast-response curve, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, supply steps).
+Both configurations end SIGNOFF PASS in CI (`.ci/run`, 519 s wall and 36 CPU-minutes on 8 cores), with their four planted faults caught: the hold shifter's true output used for hold (startup row), the ON bias diode drawn half as long (the model's ON threshold row, 7.6 to 11.1%), the floor of 8 dropped from the sequencer (18 failures of its bench) and the MIMs drawn with the floating node on their top plates (LVS). That run takes every pixel bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and every row above is met at every corner. The sequencer's bench and flow run once, at the logic's own corners. The datasheet (`doc/datasheet.md`) gives the least and greatest values, the model's parameters at each corner, its flicker responses and contrast-response curve, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, supply steps).
 
 ## Sign-off
 

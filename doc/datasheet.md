@@ -276,6 +276,17 @@ The floating node follows vdd, so the speed of the move does not matter. The rai
 
 **Series resistor of the MIM** (`make mim-leak`). Eleven 2.6 x 2.6 um cap_cmim units on a node with no DC path and no transistor: with the node on their top plates it lost 0.78 mV/ms (about 90 fA at tt), and on their bottom plates it did not move. The floating node is therefore on the bottom plates (see the note on the MIM series resistor).
 
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a met item into a missed one. In the CI run every one was caught.
+
+| Fault | Caught by |
+|---|---|
+| hold taken from the hold shifter's true output | startup row, 14 glitches |
+| ON comparator's bias diode drawn 3 um long instead of 6 um | the model's ON threshold, 7.6 to 11.1% |
+| floor of 8 dropped from the sequencer's count | sequencer bench, 18 failures |
+| C1 and C2 drawn with the floating node on their top plates | LVS of the change amplifier (vsf and vdiff shorted) |
+
 ## Not met
 
 One review run is recorded as a failure and stays open in `signoff/pending`: the second ramp rate, which three attempts showed out of reach with this comparator (see Review runs).
