@@ -73,6 +73,8 @@ hold_n rises exactly max(hold_cycles, 8) + 1 clock edges after the edge on which
 
 **Flow.** `flow/run.sh` takes the RTL through the kit's stock OpenROAD flow scripts (synthesis with Yosys and slang, floorplan, placement, clock tree, routing, fill) on a 100 x 100 um block, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% derate on cells and nets. The clock is constrained at 10 ns, a hundred times the product's rate, so that the slack shows the room that the logic leaves. Timing is read at each corner in its own OpenROAD session on the routed block and its extracted parasitics, and the routed GDS goes through the kit's maximal KLayout DRC deck. That deck's global density rules are turned off, because they judge a whole chip after fill and not a block. The sequencer is 56 cells and 1025 um² after synthesis (1261 um², 37% of the core after routing, with the clock tree and hold buffers). Its routed GDS and LEF stay in `build/flow`.
 
+The slacks below are the flow bench's in `signoff run signoff/bhinna_pixel.toml`, on the routed sequencer.
+
 | Figure | Slow | Fast | Worst |
 |---|---|---|---|
 | Setup slack | 6.01 ns | 7.07 ns | 6.01 ns |
@@ -147,7 +149,7 @@ The model in `model/` is a real-number SystemVerilog pixel with one module a sta
 | comparators | trip when vdiff has stayed past the trip level for the delay | DC sweeps for the levels, a twofold step's approach for the delays |
 | reset switch | requests gated by hold and en, reset held while ack, hold or !en, and for the refractory time after the last of them falls | ack pulse into the block |
 
-The model bench (`bench/model.tcl`) runs the three block decks (`bench/model_photoreceptor.spice`, `model_chain.spice`, `model_comparator.spice`) at the corner on the extracted blocks, passes the figures to the model as plusargs, runs the model's twofold steps at 1 nA, and runs the latency deck on the extracted pixel in the same folder. The note on the model latency records how its time constants came to be read.
+The model bench (`bench/model.tcl`) runs the three block decks (`bench/model_photoreceptor.spice`, `model_chain.spice`, `model_comparator.spice`) at the corner on the extracted blocks, passes the figures to the model as plusargs, runs the model's twofold steps at 1 nA, and runs the latency deck on the extracted pixel in the same folder. The note on the model latency records how its time constants came to be read. The table below is the model bench's output in `signoff run signoff/bhinna_pixel.toml`, with the blocks and the pixel extracted.
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
