@@ -15,14 +15,14 @@ Cpr vpr 0 20f
 
 * follower, amplifier, comparators and the reset switch, hold released at 10 us
 Xsf vdd 0 vpr vsf vb_sf source_follower
-Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
-Xon vdd 0 vdiff on vb_on comparator
-Xoff vdd 0 vdiff off_b vb_off comparator
+Xamp vdd 0 vsf vdiff rst vb_diff change_amp
+Xon vdd 0 vdiff on vb_on comparator_on
+Xoff vdd 0 vdiff off_b vb_off comparator_off
 Vhold_src hold_src 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
 Rhold hold_src hold 10k
 Vack_src ack_src 0 0
 Rack ack_src ack 10k
-Xrs vdd 0 on off_b ack hold vb_refr req_on req_off rst_b reset_switch
+Xrs vdd 0 vdiff on off_b ack hold vb_refr req_on req_off rst reset_switch
 Cwire_on req_on 0 50f
 Cwire_off req_off 0 50f
 XCw_vsf vsf 0 cparasitic c=1f

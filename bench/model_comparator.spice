@@ -23,15 +23,15 @@
 Bstep diff_step 0 V = {dir*swing}*(time > 5u ? 1 - exp(-(time - 5u)/{tau}) : 0)
 Vsweep diff_src diff_step {armed}
 Rdiff diff_src vdiff 100k
-Xon vdd 0 vdiff on vb_on comparator
-Xoff vdd 0 vdiff off_b vb_off comparator
+Xon vdd 0 vdiff on vb_on comparator_on
+Xoff vdd 0 vdiff off_b vb_off comparator_off
 
 * hold low, one ack pulse at 20 us for the refractory time
 Vhold_src hold_src 0 0
 Rhold hold_src hold 10k
 Vack_src ack_src 0 pwl(0 0 20u 0 20.005u {vdd} 21u {vdd} 21.005u 0)
 Rack ack_src ack 10k
-Xrs vdd 0 on off_b ack hold vb_refr req_on req_off rst_b reset_switch
+Xrs vdd 0 vdiff on off_b ack hold vb_refr req_on req_off rst reset_switch
 Cwire_on req_on 0 50f
 Cwire_off req_off 0 50f
 

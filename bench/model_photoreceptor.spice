@@ -12,8 +12,8 @@ Cpd pd 0 30f
 * the follower, loaded by the change amplifier in reset, is the photoreceptor's load
 Xpr vdd 0 pd vpr vb_pr vb_cas photoreceptor
 Xsf vdd 0 vpr vsf vb_sf source_follower
-Vrst rst_b 0 0
-Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
+Vrst rst 0 {vdd}
+Xamp vdd 0 vsf vdiff rst vb_diff change_amp
 XCw_vsf vsf 0 cparasitic c=1f
 
 .control

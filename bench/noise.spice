@@ -15,11 +15,11 @@ Gshot pd 0 shot 0 {sqrt(2*1.602e-19*iph/(4*1.381e-23*300.15*1k))}
 * photoreceptor, follower and the change amplifier held in reset, as in the pixel
 Xpr vdd 0 pd vpr vb_pr vb_cas photoreceptor
 Xsf vdd 0 vpr vsf vb_sf source_follower
-Vrst rst_src 0 0
-Rrst rst_src rst_b 100k
-Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
-Xon vdd 0 vdiff on vb_on comparator
-Xoff vdd 0 vdiff off_b vb_off comparator
+Vrst rst_src 0 {vdd}
+Rrst rst_src rst 100k
+Xamp vdd 0 vsf vdiff rst vb_diff change_amp
+Xon vdd 0 vdiff on vb_on comparator_on
+Xoff vdd 0 vdiff off_b vb_off comparator_off
 
 .csparam iph_amps={iph}
 .control

@@ -13,11 +13,11 @@ Cpd pd 0 30f
 * photoreceptor and follower, loaded by the change amplifier held in reset and its comparators
 Xpr vdd 0 pd vpr vb_pr vb_cas photoreceptor
 Xsf vdd 0 vpr vsf vb_sf source_follower
-Vrst rst_src 0 0
-Rrst rst_src rst_b 100k
-Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
-Xon vdd 0 vdiff on vb_on comparator
-Xoff vdd 0 vdiff off_b vb_off comparator
+Vrst rst_src 0 {vdd}
+Rrst rst_src rst 100k
+Xamp vdd 0 vsf vdiff rst vb_diff change_amp
+Xon vdd 0 vdiff on vb_on comparator_on
+Xoff vdd 0 vdiff off_b vb_off comparator_off
 
 * wire loads as in the pixel
 XCw_pd pd 0 cparasitic c=2f

@@ -13,11 +13,11 @@ Iinj 0 vpr dc 0 ac 0
 
 * follower and the change amplifier held in reset load vpr, as in the pixel
 Xsf vdd 0 vpr vsf vb_sf source_follower
-Vrst rst_src 0 0
-Rrst rst_src rst_b 100k
-Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
-Xon vdd 0 vdiff on vb_on comparator
-Xoff vdd 0 vdiff off_b vb_off comparator
+Vrst rst_src 0 {vdd}
+Rrst rst_src rst 100k
+Xamp vdd 0 vsf vdiff rst vb_diff change_amp
+Xon vdd 0 vdiff on vb_on comparator_on
+Xoff vdd 0 vdiff off_b vb_off comparator_off
 
 .control
 * voltage injection, then current injection

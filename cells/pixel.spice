@@ -3,9 +3,9 @@
 
 Xpr vdd vss pd vpr vb_pr vb_cas photoreceptor
 Xsf vdd vss vpr vsf vb_sf source_follower
-Xamp vdd vss vsf vdiff rst_b vb_diff change_amp
-Xon vdd vss vdiff on vb_on comparator
-Xoff vdd vss vdiff off_b vb_off comparator
-Xrs vdd vss on off_b ack hold vb_refr req_on req_off rst_b reset_switch
+Xamp vdd vss vsf vdiff rst vb_diff change_amp
+Xon vdd vss vdiff on vb_on comparator_on
+Xoff vdd vss vdiff off_b vb_off comparator_off
+Xrs vdd vss vdiff on off_b ack hold vb_refr req_on req_off rst reset_switch
 
 .ends pixel

@@ -454,7 +454,7 @@ test overshoot-post-no-dir {the post script fails when SIGNOFF_DIR is not a fold
 
 # Change amplifier
 #
-# rst_b rises from 5.02 to 6.02 us, and the last row below 10% of vdd is
+# rst falls from 5.02 to 6.02 us, and the last row above 90% of vdd is
 # at 5.1 us. vdiff settles at 1.50 V by 4 us and falls to 1.49 V as the
 # switch opens (-10 mV), and vsf takes a 3 mV kick that settles back. At
 # 20 us vsf steps up by 10 mV with a 1 us edge, under 10 uV of noise, and
@@ -463,7 +463,7 @@ test overshoot-post-no-dir {the post script fails when SIGNOFF_DIR is not a fold
 set change_vsf {0 0.5 5.8 0.5 5.9 0.503 6.2 0.5 20 0.5 21 0.51}
 set change_vdiff {0 1.45 4 1.50 5.5 1.50 6.5 1.49 20 1.49 22 1.38 25 1.39}
 
-proc change_record {path {vsf {}} {vdiff {}} {rst_b {0 0 5.02 0 6.02 3.3}}} {
+proc change_record {path {vsf {}} {vdiff {}} {rst {0 3.3 5.02 3.3 6.02 0}}} {
     global change_vsf change_vdiff
     if {$vsf eq ""} {
         set vsf $change_vsf
@@ -472,7 +472,7 @@ proc change_record {path {vsf {}} {vdiff {}} {rst_b {0 0 5.02 0 6.02 3.3}}} {
         set vdiff $change_vdiff
     }
     synthesize $path 60 0.05 [dict create vdiff [list pwl $vdiff] \
-        rst_b [list pwl $rst_b] vsf [list pwl $vsf noise 10e-6]]
+        rst [list pwl $rst] vsf [list pwl $vsf noise 10e-6]]
 }
 
 test change-amp-known {release offset and step overshoot} -body {
@@ -516,21 +516,21 @@ test change-amp-step-first {a step before the release is not taken} -body {
     measure::change_amp $path $vdd
 } -returnCodes error -result {vsf has no step after the reset release at 5.100 us}
 
-test change-amp-no-release {rst_b that never rises fails} -body {
+test change-amp-no-release {rst that never falls fails} -body {
     set path [file join [folder change-no-release] change_amp.txt]
-    change_record $path {} {} {0 0}
-    measure::change_amp $path $vdd
-} -returnCodes error -result {rst_b never rises above 10% of vdd, so the reset is never released}
-
-test change-amp-open-at-start {rst_b already high at the start fails} -body {
-    set path [file join [folder change-open] change_amp.txt]
     change_record $path {} {} {0 3.3}
     measure::change_amp $path $vdd
-} -returnCodes error -match glob -result {rst_b is already above 10% of vdd at the start*}
+} -returnCodes error -result {rst never falls below 90% of vdd, so the reset is never released}
+
+test change-amp-open-at-start {rst already low at the start fails} -body {
+    set path [file join [folder change-open] change_amp.txt]
+    change_record $path {} {} {0 0}
+    measure::change_amp $path $vdd
+} -returnCodes error -match glob -result {rst is already below 90% of vdd at the start*}
 
 test change-amp-missing-column {a record without vsf fails} -body {
     set path [file join [folder change-column] change_amp.txt]
-    synthesize $path 10 1 {vdiff {pwl {0 1}} rst_b {pwl {0 0}}}
+    synthesize $path 10 1 {vdiff {pwl {0 1}} rst {pwl {0 3.3}}}
     measure::change_amp $path $vdd
 } -returnCodes error -match glob -result {*change_amp.txt has no column vsf*}
 

@@ -198,18 +198,20 @@ proc measure::StepOvershoot {times values start stop name} {
 proc measure::change_amp {path vdd} {
     variable vsf_rel
     Positive vdd $vdd
-    set record [Load $path {time vdiff rst_b vsf}]
+    set record [Load $path {time vdiff rst vsf}]
     set times [dict get $record time]
     set vdiff [dict get $record vdiff]
 
     # release
-    set open [expr {0.1 * $vdd}]
-    set index [lsearch -exact [lmap v [dict get $record rst_b] {expr {$v > $open}}] 1]
+    # The switch's gate falls from vdd, so the last row above 90% of vdd is
+    # the level held in reset.
+    set closed [expr {0.9 * $vdd}]
+    set index [lsearch -exact [lmap v [dict get $record rst] {expr {$v < $closed}}] 1]
     if {$index < 0} {
-        error "rst_b never rises above 10% of vdd, so the reset is never released"
+        error "rst never falls below 90% of vdd, so the reset is never released"
     }
     if {$index == 0} {
-        error "rst_b is already above 10% of vdd at the start, so the record\
+        error "rst is already below 90% of vdd at the start, so the record\
             has no level before the release"
     }
     set release [lindex $times $index-1]
