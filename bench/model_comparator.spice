@@ -9,7 +9,7 @@
 .param dir=0
 .csparam armed_level={armed}
 .csparam half={vdd/2}
-.csparam open_level={vdd - 1.2}
+.csparam open_level=1.2
 .include $ROOT/bench/bias.inc
 .include $ROOT/bench/block_rig.inc
 .include $ROOT/cells/bias_switch.spice
@@ -35,12 +35,12 @@ Xrs vdd 0 vdiff on off_b ack hold vb_refr req_on req_off rst reset_switch
 Cwire_on req_on 0 50f
 Cwire_off req_off 0 50f
 
-* change amplifier's rst_b gates and the wire between the blocks, as in the reset switch's own bench
-Crst rst_b 0 9.5f
+* change amplifier's switch gate and the wire between the blocks
+Crst rst 0 2f
 XCw_vdiff vdiff 0 cparasitic c=1.5f
 
 .control
-save v(vdiff) v(req_on) v(req_off) v(rst_b) v(ack)
+save v(vdiff) v(req_on) v(req_off) v(rst) v(ack)
 
 * trip levels, each request against a slow sweep of vdiff in its own direction
 let low = armed_level - 0.3
@@ -72,12 +72,12 @@ meas tran t_request when v(req_off)=$&half rise=1
 let off_delay_us = (t_request - t_cross)*1e6
 echo "off_delay_us = $&off_delay_us"
 
-* refractory time: ack falling to rst_b through vdd - 1.2 V, where the amplifier's switch opens
+* refractory time: ack falling to rst through 1.2 V, where the amplifier's switch opens
 alterparam dir=0
 reset
 tran 5n 35u
 meas tran t_ack when v(ack)=$&half fall=1
-meas tran t_open when v(rst_b)=$&open_level rise=1 td=21u
+meas tran t_open when v(rst)=$&open_level fall=1 td=21u
 let refractory_us = (t_open - t_ack)*1e6
 echo "refractory_us = $&refractory_us"
 .endc
