@@ -204,6 +204,37 @@ test extreme-ends {extremes include interpolated ends and inner rows} -body {
         [waves::extreme $times $values 2.5 3 max]
 } -result {4 -1 2}
 
+# Time above a level
+
+test time-above-pulse {a rectangular pulse counts its width, and the ramps at their crossings} -body {
+    # a pulse to 4 from 1 to 3, edges of 1, a level of 1: crossings at 1.25 and 3.75
+    set times {0 1 2 3 4 6}
+    set values {0 0 4 4 0 0}
+    list [near [waves::time_above $times $values 1 0 6] 2.5] \
+        [near [waves::time_above $times $values 1 2.5 6] 1.25] \
+        [near [waves::time_above $times $values 5 0 6] 0]
+} -result {1 1 1}
+
+test time-above-repeated-rows {a breakpoint written twice adds nothing} -body {
+    waves::time_above {0 1 1 2} {3 3 0 0} 1 0 2
+} -result 1.0
+
+test time-above-step {a step at a breakpoint counts from the breakpoint} -body {
+    waves::time_above {0 1 1 3} {0 0 2 2} 1 0 3
+} -result 2.0
+
+test time-above-ends {the span's ends are interpolated} -body {
+    near [waves::time_above {0 4} {0 4} 1 2 4] 2.0
+} -result 1
+
+test time-above-empty {an empty span fails} -body {
+    waves::time_above {0 1 2} {0 1 2} 1 1 1
+} -returnCodes error -result {time above a level over an empty span, 1 to 1 s}
+
+test time-above-outside {a span past the record fails} -body {
+    waves::time_above {0 1 2} {0 1 2} 1 1 3
+} -returnCodes error -match glob -result {time 3 is outside the record*}
+
 # Plateau edges
 
 # Rows every step us to stop us, with the given extra times added

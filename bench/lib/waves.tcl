@@ -2,7 +2,7 @@
 
 namespace eval waves {
     namespace export read write pwl is_number column names crossings at mean within \
-        extreme plateau_edges plateau_steps
+        extreme time_above plateau_edges plateau_steps
 }
 
 # Reading
@@ -277,6 +277,34 @@ proc waves::extreme {times values t1 t2 dir} {
     set found [list [at $times $values $t1] [at $times $values $t2]]
     lappend found {*}[lrange $values $first+1 $last]
     return [::tcl::mathfunc::$dir {*}$found]
+}
+
+# Time over [t1, t2] during which the values lie above level, the
+# crossings interpolated between rows
+proc waves::time_above {times values level t1 t2} {
+    if {$t2 <= $t1} {
+        error "time above a level over an empty span, $t1 to $t2 s"
+    }
+    set first [Locate $times $t1]
+    set last [Locate $times $t2]
+    set ts [list $t1 {*}[lrange $times $first+1 $last] $t2]
+    set vs [list [at $times $values $t1] {*}[lrange $values $first+1 $last] \
+        [at $times $values $t2]]
+    set above 0.0
+    foreach ta [lrange $ts 0 end-1] va [lrange $vs 0 end-1] \
+            tb [lrange $ts 1 end] vb [lrange $vs 1 end] {
+        if {$tb <= $ta} {
+            continue
+        }
+        if {$va > $level && $vb > $level} {
+            set above [expr {$above + $tb - $ta}]
+        } elseif {$va > $level || $vb > $level} {
+            # the part of the segment on the high side of its crossing
+            set share [expr {(max($va, $vb) - $level) / double(abs($vb - $va))}]
+            set above [expr {$above + $share * ($tb - $ta)}]
+        }
+    }
+    return $above
 }
 
 # Plateaus and their edges
