@@ -8,6 +8,12 @@ namespace eval measure {
     # plateau tolerances, relative to the plateau level
     variable iph_rel 1e-3
     variable vsf_rel 2e-4
+
+    # charge per event: the window from each step, the quiet stretch
+    # before it that gives the idle current, and the crowbar level above idle
+    variable event_window 30e-6
+    variable event_quiet 20e-6
+    variable crowbar_level 2e-6
 }
 
 # Settings and records
@@ -240,6 +246,168 @@ proc measure::change_amp {path vdd} {
     return [dict create \
         overshoot_pct [StepOvershoot $times $vdiff $start [lindex $times end] vdiff] \
         release_mv [expr {1000.0 * ($after - $before)}]]
+}
+
+# Requests in the windows of a supply bench
+#
+# The deck writes a column window that steps up by one at the start of
+# each window, from 0 while the pixel arms, and once more at the end of the
+# last: window k runs from the first time window reaches k - 0.5 to the
+# first time it reaches k + 0.5. A request is a rising edge of req_on or of
+# req_off through half of vdd. The pixel must be armed and quiet when the
+# first window opens, so a request before it fails.
+
+proc measure::window_requests {path vdd names} {
+    Positive vdd $vdd
+    if {![llength $names]} {
+        error "no windows named"
+    }
+    set record [Load $path {time window req_on req_off}]
+    set level [expr {$vdd / 2.0}]
+
+    set bounds {}
+    set previous ""
+    set count [llength $names]
+    for {set k 1} {$k <= $count + 1} {incr k} {
+        set what [expr {$k <= $count ? "the start of the [lindex $names $k-1] window"
+            : "the end of the [lindex $names end] window"}]
+        set t [lindex [Rises $record window [expr {$k - 0.5}]] 0]
+        if {$t eq ""} {
+            error "the window column never reaches $k, $what, in\
+                [file tail $path] (it ends at [Us [lindex [dict get $record time] end]] us)"
+        }
+        if {$previous ne "" && $t <= $previous} {
+            error "the window column reaches $k, $what, at [Us $t] us, not after\
+                it reached [expr {$k - 1}]"
+        }
+        lappend bounds $t
+        set previous $t
+    }
+    # the column only climbs, and each window rests at its own number, so
+    # none is skipped
+    set times [dict get $record time]
+    set window [dict get $record window]
+    foreach t [lrange $times 1 end] v [lrange $window 1 end] before [lrange $window 0 end-1] {
+        if {$v < $before} {
+            error "the window column falls from [format %g $before] to [format %g $v] at [Us $t] us"
+        }
+    }
+    for {set k 1} {$k <= $count} {incr k} {
+        lassign [lrange $bounds $k-1 $k] start stop
+        set rests 0
+        foreach t $times v $window {
+            if {$t >= $start && $t <= $stop && abs($v - $k) < 0.1} {
+                set rests 1
+                break
+            }
+        }
+        if {!$rests} {
+            error "the window column does not rest at $k, the [lindex $names $k-1]\
+                window, between [Us $start] and [Us $stop] us"
+        }
+    }
+
+    set first [lindex $bounds 0]
+    set counts [dict create]
+    foreach name $names {
+        dict set counts $name 0
+    }
+    foreach request {req_on req_off} {
+        if {[At $record $request [lindex [dict get $record time] 0]] >= $level} {
+            error "$request is high at the start of the record"
+        }
+        foreach t [Rises $record $request $level] {
+            if {$t < $first} {
+                error "$request rises at [Us $t] us, before the first window\
+                    ([lindex $names 0]) opens at [Us $first] us"
+            }
+            for {set k 0} {$k < $count} {incr k} {
+                if {$t >= [lindex $bounds $k] && $t < [lindex $bounds $k+1]} {
+                    dict incr counts [lindex $names $k]
+                    break
+                }
+            }
+        }
+    }
+    return $counts
+}
+
+# Supply: a rail step up and down, ripple, and a vss step up and down
+proc measure::supply {path vdd} {
+    set counts [window_requests $path $vdd {rail_up rail_down ripple vss_up vss_down}]
+    set figures [dict create]
+    set total 0
+    dict for {name count} $counts {
+        dict set figures requests_$name $count
+        incr total $count
+    }
+    dict set figures requests $total
+    return $figures
+}
+
+# Charge per event: a twofold step up and one back down, each with its
+# handshake, and the current drawn from vdd
+
+proc measure::event_charge {path vdd} {
+    variable iph_rel
+    variable event_window
+    variable event_quiet
+    variable crowbar_level
+    Positive vdd $vdd
+    set record [Load $path {time iph ivdd req_on req_off}]
+    set times [dict get $record time]
+    set ivdd [dict get $record ivdd]
+    set level [expr {$vdd / 2.0}]
+    Photocurrent $record
+
+    set edges [waves::plateau_edges $times [dict get $record iph] $iph_rel]
+    if {[lmap edge $edges {lindex $edge 1}] ne {1 -1}} {
+        error "the photocurrent has [llength $edges] steps, the bench needs\
+            exactly two (a rise and a fall back)"
+    }
+
+    set figures [dict create]
+    set free [lindex $times 0]
+    foreach edge $edges name {on off} right {req_on req_off} kind {rise fall} {
+        set start [lindex $edge 0]
+        set stop [expr {$start + $event_window}]
+        set quiet [expr {$start - $event_quiet}]
+        if {$quiet < $free} {
+            error "the idle current before the $kind at [Us $start] us needs the\
+                record quiet from [Us $quiet] us, but it is busy until [Us $free] us"
+        }
+        Within $record $stop "the charge of the $kind at [Us $start] us"
+
+        # the idle stretch must hold no request
+        foreach request {req_on req_off} {
+            if {[llength [waves::within [Rises $record $request $level] $quiet $start]]
+                    || [At $record $request $quiet] >= $level} {
+                error "$request is high in the idle stretch before the $kind at\
+                    [Us $start] us"
+            }
+        }
+        # the event must be in the window, and over by its end
+        if {![llength [waves::within [Rises $record $right $level] $start $stop]]} {
+            error "no $right request in the [Us $event_window] us after the\
+                $kind at [Us $start] us"
+        }
+        foreach request {req_on req_off} {
+            if {[At $record $request $stop] >= $level} {
+                error "$request is still high [Us $event_window] us after the\
+                    $kind at [Us $start] us"
+            }
+        }
+
+        set idle [waves::mean $times $ivdd $quiet $start]
+        set charge [expr {([waves::mean $times $ivdd $start $stop] - $idle)
+            * ($stop - $start)}]
+        set crowbar [waves::time_above $times $ivdd [expr {$idle + $crowbar_level}] \
+            $start $stop]
+        dict set figures charge_${name}_pc [expr {$charge * 1e12}]
+        dict set figures crowbar_${name}_us [expr {$crowbar * 1e6}]
+        set free $stop
+    }
+    return $figures
 }
 
 # Wake-up: from the wake request to the pixel's hold release
