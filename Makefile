@@ -103,7 +103,9 @@ plots: rtl layout
 REVIEW  := review/review.toml
 JOBS    ?= 4
 CROSSED := ss_cold_3v6,ff_hot_3v0,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs
-SUPPLY_STEPS := -0.01,-0.008,-0.006,-0.005,-0.004,-0.003,-0.002,0.002,0.003,0.004,0.005,0.006,0.008,0.01
+SUPPLY_MOVES := 0.005,0.01,0.02,0.03,0.05,0.07,0.1,0.15,0.2
+SUPPLY_EACH_WAY := $(SUPPLY_MOVES),$(subst 0.,-0.,$(SUPPLY_MOVES))
+SUPPLY  := $(BUILD)/review/supply
 
 review: review-ramp review-mismatch review-noise review-phase review-wakeup review-supply crossed mim-leak
 
@@ -127,9 +129,16 @@ review-phase: layout
 review-wakeup: rtl layout
 	$(SIGNOFF) sim signoff/bhinna_pixel.toml wakeup --at count=0 -j $(JOBS) --out $(BUILD)/review/wakeup
 
-# smallest step (1 us) and slow ramp (1 ms) of the 3.3 V rail that raise a request
+# smallest step (1 us) and slow ramp (1 ms) of the 3.3 V rail, and smallest
+# step of the IP's vss, that raise a request, each way up to 200 mV. A move
+# that raises one misses the sweep's row, so the runs' verdicts are not
+# errors here; the summary fails when a move gave no value.
 review-supply: rtl layout
-	$(SIGNOFF) sim $(REVIEW) supply --corner tt,ss_cold --at dv=$(SUPPLY_STEPS) --at edge=1e-6,1e-3 -j $(JOBS) --out $(BUILD)/review/supply
+	-$(SIGNOFF) sim $(REVIEW) supply_sweep --corner tt,ss_cold --at dv=$(SUPPLY_EACH_WAY) --at edge=1e-6 -j $(JOBS) --out $(SUPPLY)/rail_step
+	-$(SIGNOFF) sim $(REVIEW) supply_sweep --corner tt,ss_cold --at dv=$(SUPPLY_EACH_WAY) --at edge=1e-3 -j $(JOBS) --out $(SUPPLY)/rail_ramp
+	-$(SIGNOFF) sim $(REVIEW) supply_sweep --corner tt,ss_cold --at dvss=$(SUPPLY_EACH_WAY) --at edge=1e-6 -j $(JOBS) --out $(SUPPLY)/vss_step
+	$(TCLSH) bench/supply_summary.tcl $(SUPPLY_MOVES) $(foreach kind,rail_step rail_ramp vss_step,$(SUPPLY)/$(kind)/spec/values.csv) \
+	  > $(SUPPLY)/summary.md; status=$$?; cat $(SUPPLY)/summary.md; exit $$status
 
 # each block's shortest bench at the crossed corners
 crossed: rtl layout

@@ -345,6 +345,86 @@ proc measure::supply {path vdd} {
     return $figures
 }
 
+# Supply sweep: the smallest moves that raise a request
+#
+# rows are {where value} pairs from the values.csv of supply_sweep runs,
+# where being "CORNER name=value ...": the rail moves by dv, or vss by dvss,
+# over an edge of edge s (1 us when not given). moves lists the sizes swept
+# in V, each way. For each corner, move, edge and direction the result
+# gives the smallest size that raised a request, in mV ("" when none did),
+# the largest size run, and the sizes of the list that gave no value.
+
+proc measure::supply_sweep_summary {rows moves} {
+    if {![llength $moves]} {
+        error "no move sizes given"
+    }
+    foreach size $moves {
+        if {![waves::is_number $size]} {
+            error "the move size \"$size\" is not a number"
+        }
+    }
+    set runs [dict create]
+    foreach {where value} $rows {
+        set words [split [string trim $where]]
+        set corner [lindex $words 0]
+        set settings [dict create edge 1e-6]
+        foreach word [lrange $words 1 end] {
+            if {![regexp {^(\w+)=(\S+)$} $word -> name setting]
+                    || ![waves::is_number $setting]} {
+                error "cannot read the setting \"$word\" in \"$where\""
+            }
+            dict set settings $name $setting
+        }
+        set found [lmap name {dv dvss} {
+            expr {[dict exists $settings $name] && [dict get $settings $name] != 0 ? $name : [continue]}
+        }]
+        if {[llength $found] != 1} {
+            error "\"$where\" moves [expr {[llength $found] ? [join $found { and }] : "nothing"}],\
+                not one of dv and dvss"
+        }
+        set move [lindex $found 0]
+        set size [dict get $settings $move]
+        if {![waves::is_number $value]} {
+            error "the requests at \"$where\" are not a number: \"$value\""
+        }
+        set key [list $corner [dict get {dv rail dvss vss} $move] \
+            [expr {double([dict get $settings edge])}]]
+        dict lappend runs $key $size $value
+    }
+
+    set summary {}
+    set keys [lsort -real -index 2 [dict keys $runs]]
+    set keys [lsort -dictionary -index 0 [lsort -index 1 $keys]]
+    foreach key $keys {
+        set values [dict get $runs $key]
+        foreach direction {up down} sign {1 -1} {
+            set smallest ""
+            set largest ""
+            set missing {}
+            foreach size [lsort -real [lmap size $moves {expr {abs($size)}}]] {
+                set value ""
+                foreach {run requests} $values {
+                    if {abs($run - $sign * $size) <= 1e-9 * max(1.0, abs($size))} {
+                        set value $requests
+                    }
+                }
+                if {$value eq ""} {
+                    lappend missing [expr {$sign * $size}]
+                    continue
+                }
+                set largest [expr {$size * 1e3}]
+                if {$smallest eq "" && $value > 0} {
+                    set smallest [expr {$size * 1e3}]
+                }
+            }
+            lappend summary [dict create corner [lindex $key 0] move [lindex $key 1] \
+                edge [lindex $key 2] direction $direction smallest_mv $smallest \
+                largest_mv $largest missing $missing]
+        }
+    }
+    return $summary
+}
+
 # Charge per event: a twofold step up and one back down, each with its
 # handshake, and the current drawn from vdd
 
