@@ -17,9 +17,11 @@ Vph_meter pd ph 0
 Iph ph 0 pwl(0 1n 60u 1n 61u 2n 120u 2n 121u 1n)
 Cpd pd 0 30f
 
+* 100 ns steps: with 50 ns the schematic stopped at the OFF request at tt
+* (timestep too small), and the extraction's figures moved by under 1%.
 .control
 save v(req_on) v(req_off) i(Vph_meter) i(Vdd)
-tran 50n 155u
+tran 100n 155u
 set wr_singlescale
 set wr_vecnames
 let iph = i(Vph_meter)
