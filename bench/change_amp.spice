@@ -11,8 +11,8 @@ Cpr vpr 0 20f
 * follower, amplifier, comparators and the reset switch, hold released at 10 us
 Xsf vdd 0 vpr vsf vb_sf source_follower
 Xamp vdd 0 vsf vdiff rst vb_diff change_amp
-Xon vdd 0 vdiff on vb_on comparator_on
-Xoff vdd 0 vdiff off_b vb_off comparator_off
+Xon vdd 0 vdiff hold on vb_on comparator_on
+Xoff vdd 0 vdiff hold off_b vb_off comparator_off
 Vhold_src hold_src 0 pwl(0 {vdd} 10u {vdd} 10.005u 0)
 Rhold hold_src hold 10k
 Vack_src ack_src 0 0

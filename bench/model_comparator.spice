@@ -23,8 +23,8 @@
 Bstep diff_step 0 V = {dir*swing}*(time > 5u ? 1 - exp(-(time - 5u)/{tau}) : 0)
 Vsweep diff_src diff_step {armed}
 Rdiff diff_src vdiff 100k
-Xon vdd 0 vdiff on vb_on comparator_on
-Xoff vdd 0 vdiff off_b vb_off comparator_off
+Xon vdd 0 vdiff hold on vb_on comparator_on
+Xoff vdd 0 vdiff hold off_b vb_off comparator_off
 
 * hold low, one ack pulse at 20 us for the refractory time
 Vhold_src hold_src 0 0

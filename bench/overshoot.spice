@@ -16,8 +16,8 @@ Xsf vdd 0 vpr vsf vb_sf source_follower
 Vrst rst_src 0 {vdd}
 Rrst rst_src rst 100k
 Xamp vdd 0 vsf vdiff rst vb_diff change_amp
-Xon vdd 0 vdiff on vb_on comparator_on
-Xoff vdd 0 vdiff off_b vb_off comparator_off
+Xon vdd 0 vdiff hold on vb_on comparator_on
+Xoff vdd 0 vdiff hold off_b vb_off comparator_off
 
 * wire loads as in the pixel
 XCw_pd pd 0 cparasitic c=2f
