@@ -27,3 +27,11 @@ The comparators of the change detector referred to vss have a current-starved fi
 **Cause.** Once the OFF output has fallen, the regeneration adds 4 I_off to n2's pull-up, and M2 has to overcome it when the event ends, with its gate at n1's rest level. That level, about 0.63 V at ss_hot with the 0.3/4 clamp, was too low for a 0.5/0.45 device to sink some 160 nA there, so the stage stayed latched.
 
 **Fix.** M2 is 1/0.45 and the clamp 0.3/12, which lifts n1's rest to about 0.71 V at tt. A regeneration of one I_off instead also released it, but left n2 slow at the trip, and the OFF event took 1.23 pC. With the fix the OFF event takes 0.825 pC at tt and the OFF latency is 3.30 us at tt and 3.68 us at ss_hot.
+
+## Charge per event at the fast corners
+
+**Seen.** With the sizes above, the event_charge bench gave 0.79 and 0.83 pC at tt but 1.03 to 1.06 pC ON and 1.11 to 1.21 pC OFF at ff_cold and ff_hot, over the 1 pC row (schematic, every corner).
+
+**Cause.** A copy of the event_charge deck at ff_cold with the comparators and the reset switch on supplies of their own showed where it went. The OFF comparator took 0.56 pC, mostly while n2 crept from 0.5 to 0.8 V on I_off/2 against the output inverter, whose weak PMOS still carries 7.6 uA at ff_cold. The reset switch took 0.70 pC. Its request drivers, sized for 10 ns edges, took about 0.1 pC of crowbar current beside the 0.18 pC of the column wire, and its off inverter and NAND gates, each with a 0.6 um PMOS, read the comparators' slow rising edges and took 0.25 pC more. The ack inverter took its share on both 5 ns edges of every ack.
+
+**Fix.** The output PMOS is 0.3/6 and the output NMOS 0.6/0.45, which lowers the trip toward M2's range, and the OFF stage's pull-up is I_off (17 nA more at rest). In the reset switch the drivers are 1/0.5, the ack inverter is 0.3/1, and every PMOS that a comparator output drives is 0.3 um wide and 1 to 1.5 um long. The event_charge bench then gave 0.44 to 0.87 pC at the five corners, ON and OFF, with the current above idle plus 2 uA for at most 0.09 us (schematic). Latency stayed at 1.85 to 2.23 us ON and 2.96 to 3.50 us OFF.
