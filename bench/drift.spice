@@ -26,7 +26,9 @@ Xdut vdd 0 pd vb_pr vb_cas vb_sf vb_diff vb_on vb_off vb_refr hold ack req_on re
 * The switch is open again a few us after the release; 30 us leaves the
 * amplifier settled before the first sample, and the drift is read over
 * the next 1 ms.
-.tran 1u 1.04m
+* Steps of at most 0.5 us: with 1 us ones ss_cold stopped at the release
+* with "timestep too small".
+.tran 1u 1.04m 0 0.5u
 .control
 save v(xdut.vdiff) v(xdut.vsf)
 run
