@@ -142,7 +142,7 @@ review-supply: rtl layout
 
 # each block's shortest bench at the crossed corners
 crossed: rtl layout
-	for bench in overshoot change_amp drift threshold latency startup wakeup; do \
+	for bench in overshoot change_amp drift release threshold latency startup wakeup; do \
 	  $(SIGNOFF) sim $(REVIEW) $$bench --corner $(CROSSED) --samples 0 -j $(JOBS) --out $(BUILD)/review/crossed/$$bench || exit 1; \
 	done
 
