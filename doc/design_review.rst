@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by working concrete cases through it before the circuit was designed. The table keeps each fault that was shown, with its severity, the fix and the test or run that covers it now. A second review added R2-1 and R2-2. A review of the first circuit and of the plan for the drawn core, the model and the logic added DR-11 to DR-14.
+The plan was reviewed by working concrete cases through it before the circuit was designed. The table keeps each fault that was shown, with its severity, the fix and the test or run that covers it now. A second review added R2-1 and R2-2. A review of the first circuit and of the plan for the drawn core, the model and the logic added DR-11 to DR-14. A review of the signed-off first pixel as a chip would use it, and of the plan for the change detector referred to vss, added DR-15 to DR-22. DR-1 and DR-12 describe the first circuit, which DR-15 to DR-18 replace.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,12 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - The OFF output falls on its small sink, so the OFF delay is a few microseconds. On a fast ramp that delay reads as a higher threshold, and a slow ramp costs CPU time.
      - degrades margin, CI time
      - ON and OFF delays are budgeted apart. The threshold ramp has a 1 ms time constant, which by estimate (delay over time constant) keeps the ramp error under 0.2% contrast at 4 us of delay.
-     - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates (``make review-ramp``, schematic) misses the 0.5% agreement: on the extracted pixel a ramp three times slower reads 0.9 to 1.3% lower at tt and ss_hot, because the comparator's delay on a slow ramp grows as 1/sqrt(rate). Three recorded attempts did not close it without a new comparator, and it is listed in ``signoff/pending`` as out of reach.
+     - latency at ratio 0.5 at every corner. The threshold bench at two ramp rates (``make review-ramp``): on the first circuit's extracted pixel a ramp three times slower read 0.9 to 1.3% lower at tt and ss_hot, because its single current-starved stage needed about 1 V of output swing. The change detector referred to vss has a second stage that trips after a few hundred millivolts of the first stage's swing (DR-20).
    * - DR-8
      - Counted in contrast rather than ln units, the mismatch budget left a 30-sample estimate near the 4.5% limit.
      - degrades margin
      - Comparator and amplifier PMOS at 4 um2, all three sinks at 12 um2.
-     - mismatch_on and mismatch_off at tt and ss_cold, 30 samples. ``make review-mismatch`` runs 300: three tt samples stopped with a simulator error, so it is listed in ``signoff/pending``, and the samples that ran give sigmas of 2.6 to 2.8% ON and 1.7 to 1.8% OFF on the extracted pixel.
+     - mismatch_on and mismatch_off at tt and ss_cold, 30 samples, extracted pixel. ``make review-mismatch`` ran 300 samples at tt and ss_cold on the first circuit's extracted pixel, all 600 complete once the threshold bench stopped each ramp at its first request: sigma 2.58% ON and 1.69% OFF at tt, 2.77% and 1.81% at ss_cold.
    * - DR-9
      - With one unit of Cc the photoreceptor's damping falls to about 0.5 at 10 to 20 nA.
      - degrades margin
@@ -92,3 +92,43 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - a planted fault that cannot be caught
      - The sequencer bench checks the exact edge on which hold_n rises, max(N, 8) + 1 edges after bias_en, for every count, and the planted slip moves that edge.
      - sequencer bench (``bench/sequencer_tb.sv``) in ``signoff/bhinna_pixel.toml``, and the planted fault that drops the floor of 8 (``tests/faults/sequencer_floor.patch``), which makes counts 0 and 1 release 8 and 7 edges early.
+   * - DR-15
+     - The first circuit's floating node sat at vdd less the amplifier PMOS's Vsg while vsf was referred to vss, so a rail move reached the comparators about 11 times. A 4 to 5 mV rail drop raised ON, 50 mV of 100 kHz ripple gave 17 to 24 requests in 235 us, and a 5 mV step of the IP's vss raised a request.
+     - degrades function in a chip
+     - NMOS-input amplifier and comparators referred to vss, PMOS loads on bias lines made by PMOS diodes on vddp with their capacitance to vddp.
+     - supply bench at every corner: 50 mV steps of vdd and vddp up and down, 50 mV peak to peak of 100 kHz ripple, 20 mV steps of the IP's vss, requests held at 0 by the supply_requests row. ``make review-supply`` finds the smallest rail step, 1 ms ramp and vss step that raise a request.
+   * - DR-16
+     - The first circuit's dummy inverter read the slow rst_b edge and drew up to 38 uA for several microseconds at every release, 121 pC after each hold release against 2 pC idle, and its comparator outputs crawled through the request gates' range for tens of microseconds.
+     - degrades function in a chip
+     - No logic gate reads a slow node. Each comparator has a second stage whose pull-up is a copy of its bias current, with regeneration, and a weak skewed output inverter. The refractory node is read by an inverter whose pull-down is a copy of ib_refr and which snaps through feedback. The design failures met on the way are in the note on the comparator output stage.
+     - event_charge bench at every corner: charge per event at most 1 pC and time above idle plus 2 uA at most 0.5 us, each way.
+   * - DR-17
+     - The first circuit's PMOS switch and dummy put p+ junctions in the n-well at vdd on the floating node: 2.1 to 2.35 mV/ms toward ON at 70 C, a background ON event every 25 to 29 ms.
+     - degrades function at 70 C
+     - NMOS switch with one n+ junction on the floating node, no dummy, diffusion under metal.
+     - drift bench on the drawn pixel itself (its flat extraction) at every corner, within 0.2 mV/ms.
+   * - DR-18
+     - The first circuit's release step moved with ib_refr (-19.1 to -27.4 mV from 2 to 8 nA) and doubled on extraction through rst_b wiring beside the floating node. An NMOS switch whose gate edge is timed by ib_refr would add a term that moves by several millivolts when ib_refr is halved or doubled.
+     - degrades margin, blocks the refractory setting
+     - The switch's gate runs down on a copy of I_diff taken from vdiff at its reset level, so its edge rate over I_diff is fixed. ib_refr only times the refractory node. No swinging wire runs beside the floating node.
+     - release bench on the drawn pixel at ib_refr 2, 4 and 8 nA, the change from 4 nA within 3 mV (release_change). The planted fault that biases the discharge from vb_refr is aimed at that row.
+   * - DR-19
+     - The first core had the amplifier's pair under the MIM block and its shield and the comparators' inputs in the open, a fixed offset in both thresholds that no simulation shows.
+     - degrades margin
+     - The six threshold devices share one cover, all under the capacitor block and its shield.
+     - the pixel's layout note gives the cover over each of the six gates, measured on the drawn pixel.
+   * - DR-20
+     - An ON first stage on a few nA lags a slow ramp by sqrt(2 Q n UT / (I_on G tau)), which kept the 1 ms and 3 ms ramps 0.6 to 1.8% apart, and ratios computed with 317 mV of vdiff per ln unit put the thresholds off.
+     - blocks the ramp agreement and the latency budget
+     - The ON input is three times the amplifier's W/L and carries 36 nA. The OFF input is a sixth, by a longer L. The ratios come from the threshold bench at tt with the release step folded in (note on the ratios of the change detector).
+     - threshold at two ramp rates (``make review-ramp``) at tt and ss_hot; latency rows at every corner.
+   * - DR-21
+     - A vss step with the photodiode returned to the bench's ground pushes 0.6 fC through the feedback transistor, a light pulse that trips OFF, so the row would test the bench.
+     - a row that tests the wrong thing
+     - Every bench returns the photodiode and its 30 fF to the IP's vss pin. The supply bench keeps the IP's vss apart from the bench's ground and returns the bias currents to it too.
+     - supply bench, vss steps.
+   * - DR-22
+     - In power-down the closed switch lets the floating node and vdiff sink to about 0.1 V, and on wake they climb back on I_diff while vsf settles through C1, so a short hold can open the switch on a node still moving.
+     - degrades margin at the least count
+     - The least count must cover that climb at every corner. In power-down the comparators' second stages are held by hold, so no node rests mid-rail.
+     - wakeup bench at every corner; ``make review-wakeup`` gives the least count per corner; powerdown row at 70 C.

@@ -4,12 +4,14 @@ bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG
 
 ```
  pd ──► photoreceptor ──vpr──► source follower ──vsf──┤C1├─┬─► change amp ──vdiff──┬─► ON comparator  (on)    ──┐
- (Iph ∥ 30 fF)  (Mn + cascode, Mfb, Cc)           float └──┤C2├──┘ ▲ PMOS reset switch  └─► OFF comparator (off_b)  ──┤
-                                                                   │ + dummy                                          ▼
- sequencer (1.2 V) ──bias_en, hold_n──► level shifters ──en, hold──► bias switch      reset switch: rst_b ◄── req_on, req_off / ack
+ (Iph ∥ 30 fF)  (Mn + cascode, Mfb, Cc)           float └──┤C2├──┘ ▲ NMOS reset switch └─► OFF comparator (off_b)  ──┤
+        all referred to vss                             NMOS input │ (rst)                                          ▼
+ sequencer (1.2 V) ──bias_en, hold_n──► level shifters ──en, hold──► bias switch      reset switch: rst, refr ◄── req_on, req_off / ack
 ```
 
-The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light (photoreceptor bench in `signoff run signoff/pixel_layout.toml`, tt, extracted). The follower copies it onto C1 (ten MIM units), and the inverting amplifier multiplies the change since its last reset by C1/C2. The floating node is the MIMs' bottom plate, one Metal5 plate under the whole array. Two current-starved comparators, with the same PMOS as the amplifier, trip when the amplifier's sink current is exceeded by I_on/I_diff (ON) or undercut by I_off/I_diff (OFF). Their ratios alone set the thresholds. An event is a four-phase handshake. The acknowledge pulls the refractory node low, the reset switch closes and the amplifier stores the new level. After ack falls the node recovers on ib_refr and reopens the switch with a slow edge, about 6 us later. hold pulls the same node, so the release after a wake-up has the same edge and offset as the release after an event.
+The photoreceptor turns the photocurrent into a voltage that moves about 32 mV per e-fold of light. The follower copies it onto C1 (ten MIM units), and the inverting NMOS amplifier multiplies the change since its last reset by C1/C2. The floating node is the MIMs' bottom plate, one Metal5 plate under the whole array, and it sits at the amplifier NMOS's own Vgs above vss. The whole signal path is referred to vss, and the PMOS loads hang on bias lines made by PMOS diodes on the same rail, so a step, ripple or slow drift of the 3.3 V rail, or a step of vss with everything on it, moves no signal. Two NMOS-input comparators watch vdiff. Each has a current-starved first stage, a second stage whose pull-up is a copy of its bias current with regeneration, and a weak output inverter, so every gate after them sees edges of nanoseconds and no gate idles in its switching range. Their thresholds are set by the ratio of each comparator's bias current to I_diff alone.
+
+An event is a four-phase handshake. The acknowledge sets the refractory node, drops the request gates' enable and closes the NMOS reset switch at once, and the amplifier stores the new level. After ack falls the refractory node runs down on a fraction of ib_refr, the enable snaps high, and the switch's gate runs down on a copy of I_diff, so the release step is the same at every corner and every refractory setting. hold sets the same node, so the release after a wake-up has the same edge and offset as the release after an event, and it also holds the comparators' second stages, so that nothing rests mid-rail in power-down.
 
 ## Results
 
