@@ -1,5 +1,5 @@
 * bhinna-pixel OFF comparator: out falls when vdiff rises past the OFF level
-.subckt comparator_off vdd vss vdiff out vb_th
+.subckt comparator_off vdd vss vdiff hold out vb_th
 
 * first stage
 * a sixth of the amplifier's W/L at its W, so it carries I_diff/6 at the reset
@@ -26,7 +26,13 @@ XMregen n2 out nr vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u p
 XMregenload nr vb_th vdd vdd sg13_hv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output
-* A weak PMOS puts the trip near 0.8 V and holds the crowbar current to about 1 uA.
+* A weak PMOS puts the trip near 0.8 V and holds the crowbar current to about
+* 1 uA.
 XMoutp out n2 vdd vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMoutn out n2 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* hold
+* While held, and in power-down where no bias current drives n2, n2 is pulled
+* low, so out rests high and draws nothing.
+XMhold n2 hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends comparator_off
