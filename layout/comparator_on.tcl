@@ -35,10 +35,17 @@ device Mclamp1 sg13_hv_nmos $x $y_c1 0 w 0.3 l 2 {*}$narrow
 device Mclamp2 sg13_hv_nmos $x $y_c2 0 w 0.3 l 2 {*}$narrow
 # second stage and output NMOS in the narrow column, turned: the right gate
 # contact only (M2), the left one only (Moutn)
-set y_m2 11.6
-set y_on 13.0
-device M2 sg13_hv_nmos $xs $y_m2 1 w 0.5 l 0.45 {*}$small botc 0
+# M2 sits 0.25 um right of the column, so that its 1 um of diffusion clears
+# the n2 riser at the left edge.
+set y_m2 12.0
+set y_on 13.4
+set x_m2 [expr {$xs + 0.25}]
+device M2 sg13_hv_nmos $x_m2 $y_m2 1 w 1 l 0.45 {*}$small botc 0
 device Moutn sg13_hv_nmos $xs $y_on 1 w 0.3 l 0.45 {*}$narrow topc 0
+# hold pull-down above the clamps, its gate contact on top
+set x_h 3.6
+set y_h 12.75
+device Mhold sg13_hv_nmos $x_h $y_h 0 w 0.3 l 0.45 {*}$narrow botc 0
 # PMOS: load in the loads row, output pull-up beside it, the two vb_th
 # devices as one two-finger device above (drains n2 and nr, shared source)
 set y_l $load_y
@@ -66,8 +73,12 @@ path m3 0.3 [expr {$x + 0.63}] [lindex $strips 0] [expr {$x + 0.63}] [lindex $st
 rect m1 0.3 0.5 0.5 10.85
 rect m1 0.3 10.65 1.95 10.85
 via via1 [expr {$x - 1.19}] $y_c2 0.15 0.12
-path m2 0.2 [expr {$x - 1.19}] $y_c2 [expr {$x - 1.19}] 12.3 $xs 12.3
-via via1 $xs 12.3 0.105 0.15
+path m2 0.2 [expr {$x - 1.19}] $y_c2 [expr {$x - 1.19}] $y_h $xs $y_h
+via via1 $xs $y_h 0.105 0.15
+# on to the hold pull-down's left end
+path m2 0.2 [expr {$x - 1.19}] $y_h [expr {$x_h - 0.55}] $y_h
+rect m1 [expr {$x_h - 0.75}] [expr {$y_h - 0.105}] [expr {$x_h - 0.265}] [expr {$y_h + 0.105}]
+via via1 [expr {$x_h - 0.55}] $y_h 0.2 0.105
 rect m1 [expr {$xs - 0.105}] [expr {$y_m2 + 0.265}] [expr {$xs + 0.105}] [expr {$y_on - 0.265}]
 
 # n1: input drains, clamp, load drain
@@ -81,9 +92,23 @@ via via2 $x_n1 [expr {$y_l - 2.19}] 0.1 0.1
 rect m1 [expr {$x - 0.9}] [lindex $strips 3] [expr {$x - 0.5}] [expr {$y_c1 - 0.3}]
 rect m1 [expr {$x - 1.34}] [expr {$y_c1 - 0.505}] [expr {$x - 0.78}] [expr {$y_c1 + 0.105}]
 # second stage gate, from the riser on Metal1
-rect m1 [expr {$xs + 0.365}] [expr {$y_m2 + 0.1}] [expr {$x_n1 + 0.15}] [expr {$y_m2 + 0.3}]
+rect m1 [expr {$x_m2 + 0.615}] [expr {$y_m2 + 0.1}] [expr {$x_n1 + 0.15}] [expr {$y_m2 + 0.3}]
 via via1 $x_n1 [expr {$y_m2 + 0.2}] 0.15 0.15
 via via2 $x_n1 [expr {$y_m2 + 0.2}] 0.2 0.2
+
+# n2 on Metal2 from the riser to the hold pull-down's right end
+set y_hn2 13.95
+via via1 0.4 $y_hn2 0.15 0.2
+rect m1 0.25 $y_on 0.59 $y_hn2
+path m2 0.2 0.4 $y_hn2 [expr {$x_h + 0.55}] $y_hn2 [expr {$x_h + 0.55}] $y_h
+rect m1 [expr {$x_h + 0.265}] [expr {$y_h - 0.105}] [expr {$x_h + 0.75}] [expr {$y_h + 0.105}]
+via via1 [expr {$x_h + 0.55}] $y_h 0.2 0.105
+
+# hold: the pull-down's gate contact, up to Metal3
+set y_hg [expr {$y_h + 0.6}]
+via via1 $x_h $y_hg 0.12 0.2
+rect m1 [expr {$x_h - 0.12}] [expr {$y_h + 0.3}] [expr {$x_h + 0.12}] $y_hg
+via via2 $x_h $y_hg 0.2 0.2
 
 # nc: clamp1's right end to clamp2's right end and lower gate contact
 rect m1 [expr {$x + 1.18}] [expr {$y_c1 - 0.105}] [expr {$x + 1.34}] [expr {$y_c2 + 0.105}]
@@ -105,7 +130,7 @@ rect m1 [expr {$x_b - 2.53}] [expr {$band2_y - 0.1}] [expr {$x_r - 0.4}] [expr {
 # out: output drains on Metal1, Metal3 to the regeneration gate
 rect m1 [expr {$xs - 0.105}] [expr {$y_on + 0.265}] [expr {$xs + 0.105}] [expr {$y_l - 2.04}]
 set x_out 1.6
-set y_out 14.4
+set y_out 14.7
 via via1 $xs $y_out 0.15 0.15
 via via2 $xs $y_out 0.2 0.2
 set y_g [expr {$band2_y + 0.52}]
@@ -142,8 +167,9 @@ rect m1 [expr {$x + 1.115}] [expr {$y_in - 3.32}] [expr {$x + 1.325}] [expr {$y_
 pin vdd 1 m2 0 [expr {$height - 0.6}] [lindex $vdd_cut 0] $height
 pin vss 2 m2 0 0 [lindex $vss_cut 0] 0.6
 pin vdiff 3 m2 [expr {$x + 1.075}] [expr {$y_in - 0.3}] [expr {$x + 1.365}] [expr {$y_in + 0.3}]
-pin out 4 m3 [expr {$x_out - 0.15}] 15.6 [expr {$x_out + 0.15}] 16.2
-pin vb_th 5 m2 [expr {$x + 1.075}] [expr {$y_l - 0.3}] [expr {$x + 1.365}] [expr {$y_l + 0.3}]
+pin hold 4 m3 [expr {$x_h - 0.2}] [expr {$y_hg - 0.2}] [expr {$x_h + 0.2}] [expr {$y_hg + 0.2}]
+pin out 5 m3 [expr {$x_out - 0.15}] 15.6 [expr {$x_out + 0.15}] 16.2
+pin vb_th 6 m2 [expr {$x + 1.075}] [expr {$y_l - 0.3}] [expr {$x + 1.365}] [expr {$y_l + 0.3}]
 
 # the p+ implant over the whole PMOS part, so that the devices' own leave no holes
 hints PSD [list 0 14.95 [lindex $vdd_cut 0] [expr {$ntap_y - 0.2}]]
