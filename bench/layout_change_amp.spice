@@ -9,11 +9,11 @@ Vsf_src sf_src 0 pwl(0 0.48 40u 0.48 40.1u 0.483)
 Rsf sf_src vsf 100k
 Csf vsf 0 20f
 
-* reset held until 10 us, released with the refractory node's slow edge
-Vrst_src rst_src 0 pwl(0 0 10u 0 11u {vdd})
-Rrst rst_src rst_b 10k
+* reset held high until 10 us, released with the refractory node's slow falling edge
+Vrst_src rst_src 0 pwl(0 {vdd} 10u {vdd} 11u 0)
+Rrst rst_src rst 10k
 
-Xamp vdd 0 vsf vdiff rst_b vb_diff change_amp
+Xamp vdd 0 vsf vdiff rst vb_diff change_amp
 
 * two comparator gates on vdiff
 Cload vdiff 0 10f
