@@ -1,59 +1,26 @@
-# bhinna-pixel change amplifier: C1 and C2 on MIM over the amplifier, reset switch and dummy
+# bhinna-pixel change amplifier: C1 and C2 on MIM over the amplifier, its load
+# and the reset switch. The comparators are drawn into the same footprint.
 
-units microns
-drc off
-snap internal
+set block change_amp
+source [file join [file dirname [info script]] common.tcl]
 
 set out build/layout
 if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)}
 file mkdir $out
 set out [file normalize $out]
+foreach stale [glob -nocomplain $out/${block}.mag $out/${block}_*.mag] {file delete $stale}
 
-load change_amp -silent
+load $block -silent
 box values 0 0 0 0
 
-# helpers
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc clear {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    erase $layer
-}
-
-# one via of the given type centred on (x, y), on metal pads of the minimum area
-proc via {type x y} {
-    set lower [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $type]
-    set upper [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $type]
-    rect $lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# via stack from a MIM plate layer down to a Metal2 landing at (x, y)
+# via stack from a MIM plate layer down to a Metal3 landing at (x, y)
+# The taps sit beyond the shield's edge, so no Metal4 opening is needed.
 proc plate_tap {layer x y} {
     if {$layer eq "m6"} {
         rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
         rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     }
-    foreach type {via4 via3 via2} {via $type $x $y}
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
-# generated device with its origin at (x, y), renamed change_amp_NAME
-proc device {name generator x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    select cell $name
-    set def [lindex [instance list celldef $name] 0]
-    delete
-    box values $x $y $x $y
-    getcell $def child 0 0
-    identify $name
-    cellname rename $def change_amp_$name
+    foreach type {via4 via3} {via $type $x $y}
 }
 
 # MIM array geometry
@@ -75,12 +42,14 @@ set shift [expr {2 * $margin + $space5 - $gap}]
 set tie 1.56
 # room beside the plate for the vsf and vdiff taps
 set x0 1.24
+# centred in the shared floorplan's height
+set lift [expr {($height - 26.92) / 2}]
 set cols {}
 foreach c {0 1 2} {
     lappend cols [expr {$x0 + $margin + $unit / 2 + $c * ($unit + $gap)}]
 }
 set rows {}
-set y [expr {$tie + $shift + $unit / 2}]
+set y [expr {$tie + $shift + $unit / 2 + $lift}]
 foreach step [list 0 [expr {$unit + $gap}] [expr {$unit + $channel}] [expr {$unit + $channel}] [expr {$unit + $gap}]] {
     set y [expr {$y + $step}]
     lappend rows $y
@@ -89,8 +58,6 @@ set plate_left $x0
 set plate_right [expr {[lindex $cols 2] + $unit / 2 + $margin}]
 set plate_bottom [expr {[lindex $rows 0] - $unit / 2 - $margin}]
 set plate_top [expr {[lindex $rows 4] + $unit / 2 + $margin}]
-set width [expr {$plate_right + $x0}]
-set height [expr {$plate_top + $plate_bottom}]
 
 # C2 in the centre, C1 point-symmetric around it, dummies in the corners tied
 # to vss (rows from the bottom)
@@ -160,10 +127,10 @@ rect $vsf [expr {[col 2] - [half]}] [expr {[row 2] - [half]}] $right [expr {[row
 rect $vsf [expr {[col 1] - [half]}] [expr {[row 0] - [half]}] [expr {[col 1] + [half]}] [expr {[row 1] + [half]}]
 rect $vsf [expr {[col 1] - [half]}] [expr {[row 3] - [half]}] [expr {[col 1] + [half]}] [expr {[row 4] + [half]}]
 
-# vsf exit to the left, above C2
+# vsf exit to the right, above C2
 set vsf_y [expr {([row 2] + [row 3]) / 2}]
-rect $vsf 0 [expr {$vsf_y - [half]}] $left [expr {$vsf_y + [half]}]
-plate_tap $vsf 0.63 $vsf_y
+rect $vsf $right [expr {$vsf_y - [half]}] $width [expr {$vsf_y + [half]}]
+plate_tap $vsf [expr {$width - 0.63}] $vsf_y
 
 # vdiff on C2's top plate, out through the channel below it
 set vdiff $plate_layer(vdiff)
@@ -191,148 +158,92 @@ foreach c {0 2} {
 }
 
 # transistors
-# amplifier PMOS above its sink at the right edge, default orientation as in the comparators
-set sink_x [expr {$width - 4.12}]
-set sink_y 2.7
-set amp_x $sink_x
-set amp_y 7.58
-set invp_x 1.695
-set rst_x 4.6
-set dum_y [expr {$amp_y + 3.08}]
-set invn_x 1.6
-set invn_y 3.15
-device sink sg13_hv_nmos $sink_x $sink_y w 2 l 6 nf 1 m 1 guard 1
-device amp sg13_hv_pmos $amp_x $amp_y w 2 l 2 nf 1 m 1 guard 1
-# The generator puts the gate contacts of a 0.3 um wide device 0.168 um from
-# its drain and source metal. Moving them 0.03 um further out clears M1.b.
-set small {w 0.3 l 0.45 nf 1 m 1 guard 1 gate_to_polycont 0.25}
-device rst sg13_hv_pmos $rst_x $amp_y {*}$small
-device dum sg13_hv_pmos $rst_x $dum_y {*}$small
-device invp sg13_hv_pmos $invp_x $amp_y {*}$small
-device invn sg13_hv_nmos $invn_x $invn_y w 3 l 0.45 nf 1 m 1 guard 1
+# Amplifier and load turned in the middle column, in line with the
+# comparators' inputs and loads; the switch above the amplifier.
+set x $col_amp
+set y_amp 5.12
+set y_l $load_y
+set small {nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.25}
+device Mamp sg13_hv_nmos $x $y_amp 1 w 2 l 2 nf 1 m 1 guard 0 botc 0
+device Mload sg13_hv_pmos $x $y_l 1 w 2 l 4 nf 1 m 1 guard 0 botc 0
+set x_rst 6.9
+set y_rst 8.3
+device Mrst sg13_hv_nmos $x_rst $y_rst 0 w 0.3 l 0.45 {*}$small botc 0
+
+# supplies and ties
+vss_rail {*}$vss_cut
+vdd_rail {*}$vdd_cut 0
+rect nwell 5.0 $well_bottom 7.9 $height
+tap n 6.0 [expr {$ntap_y - 0.15}] 6.9 [expr {$ntap_y + 0.15}]
+rect m1 6.0 [expr {$ntap_y - 0.2}] 6.9 $height
+
+# vss: amplifier source to the rail
+foreach dx {-0.55 0.55} {
+    rect m1 [expr {$x + $dx - 0.15}] 0.5 [expr {$x + $dx + 0.15}] [expr {$y_amp - 1.19}]
+}
+
+# vdd: load source over Metal3 to the rail
+set x_vdd 6.6
+via via2 $x_vdd [expr {$y_l + 2.19}] 0.1 0.1
+path m3 0.3 $x_vdd [expr {$y_l + 2.19}] $x_vdd [expr {$height - 0.3}]
+via via2 $x_vdd [expr {$height - 0.3}] 0.2 0.2
 
 # shield under the array, open only for the floating node
 rect m4 $plate_left 0 $plate_right $height
 foreach c {0 2} {
-    lassign [dummy_at $c 0] x
-    rect m4 [expr {$x - $unit / 2 - $margin}] 0 [expr {$x + $unit / 2 + $margin}] $plate_bottom
-    rect m4 [expr {$x - $unit / 2 - $margin}] $plate_top [expr {$x + $unit / 2 + $margin}] $height
+    lassign [dummy_at $c 0] xd
+    rect m4 [expr {$xd - $unit / 2 - $margin}] 0 [expr {$xd + $unit / 2 + $margin}] $plate_bottom
+    rect m4 [expr {$xd - $unit / 2 - $margin}] $plate_top [expr {$xd + $unit / 2 + $margin}] $height
 }
-set float_x [expr {$rst_x - 0.2}]
-set float_y [expr {$amp_y + 1.55}]
+foreach xt {5.3 7.6} {
+    via via2 $xt 0.3
+    via via3 $xt 0.3
+}
+
+# floating node: amplifier gate contact up to the switch's right end and the
+# stack to the plate, which comes down through the shield below the switch
+set float_x 7.4
+set float_y 7.2
+rect m1 [expr {$x + 1.115}] [expr {$y_amp + 0.9}] [expr {$x + 1.325}] [expr {$y_rst + 0.105}]
+rect m1 [expr {$x_rst + 0.265}] [expr {$y_rst - 0.105}] [expr {$x + 1.325}] [expr {$y_rst + 0.105}]
 clear m4 [expr {$float_x - 0.6}] [expr {$float_y - 0.6}] [expr {$float_x + 0.6}] [expr {$float_y + 0.6}]
-plate_tap $plate_layer(float) $float_x $float_y
+foreach type {via1 via2 via3 via4} {via $type $float_x $float_y}
 
-# Metal1 and Metal2 on the small devices' contacts, up to the minimum areas
-foreach {x y} [list $rst_x $amp_y $rst_x $dum_y $invp_x $amp_y] {
-    foreach side {-1 1} {
-        rect m1 [expr {$x + $side * 0.395}] [expr {$y - 0.2}] [expr {$x + $side * 0.665}] [expr {$y + 0.2}]
-    }
-}
-rect m2 [expr {$invp_x + 0.315}] [expr {$amp_y - 0.145}] [expr {$invp_x + 0.9}] [expr {$amp_y + 0.145}]
-rect m2 [expr {$invp_x - 0.115}] [expr {$amp_y + 0.255}] [expr {$invp_x + 0.115}] [expr {$amp_y + 0.9}]
-rect m2 [expr {$rst_x - 0.115}] [expr {$amp_y + 0.255}] [expr {$rst_x + 0.115}] [expr {$amp_y + 0.9}]
-rect m2 [expr {$rst_x - 0.115}] [expr {$dum_y - 0.9}] [expr {$rst_x + 0.115}] [expr {$dum_y - 0.255}]
-rect m2 [expr {$invn_x - 0.115}] [expr {$invn_y - 2.25}] [expr {$invn_x + 0.115}] [expr {$invn_y - 1.575}]
+# vdiff: amplifier drain to the switch's left end, to the ON comparator's
+# gate bar on Metal1, up on Metal2 to the load, and over Metal3 to C2's tap
+set y_d [expr {$y_amp + 1.19}]
+rect m1 [expr {$x_rst - 0.565}] $y_d [expr {$x_rst - 0.265}] [expr {$y_rst + 0.105}]
+rect m1 4.235 [expr {$y_d - 0.15}] [expr {$x - 0.85}] [expr {$y_d + 0.15}]
+set x_vd 4.85
+via via1 $x_vd $y_d 0.15 0.15
+path m2 0.2 $x_vd $y_d $x_vd [expr {$y_l - 2.19}]
+via via1 $x_vd [expr {$y_l - 2.19}] 0.15 0.15
+rect m1 $x_vd [expr {$y_l - 2.34}] [expr {$x - 0.85}] [expr {$y_l - 2.04}]
+via via2 $x_vd $vdiff_y 0.2 0.2
+path m3 0.3 $x_vd $vdiff_y [expr {$width - 0.63}] $vdiff_y
 
-# rails
-foreach y [list 0 [expr {$height - 0.6}]] {
-    rect m1 0 $y $width [expr {$y + 0.6}]
-    rect m2 0 $y $width [expr {$y + 0.6}]
-    for {set x 0.5} {$x < $width - 0.3} {set x [expr {$x + 1.0}]} {
-        rect via1 [expr {$x - 0.1}] [expr {$y + 0.2}] [expr {$x + 0.1}] [expr {$y + 0.4}]
-    }
-}
-
-# shield to vss
-foreach x {2.5 9.5} {
-    via via2 $x 0.3
-    via via3 $x 0.3
-}
-
-# vss: sink and inverter NMOS rings and sources
-foreach dx {-3.0 0 3.0} {
-    rect m1 [expr {$sink_x + $dx - 0.15}] 0.6 [expr {$sink_x + $dx + 0.15}] [expr {$sink_y - 1.51}]
-}
-rect m1 [expr {$sink_x + 3.28}] [expr {$sink_y - 0.3}] [expr {$sink_x + 3.68}] [expr {$sink_y + 0.3}]
-rect m1 [expr {$invn_x - 0.15}] 0.6 [expr {$invn_x + 0.15}] [expr {$invn_y - 2.01}]
-rect m1 [expr {$invn_x + 0.5}] [expr {$invn_y - 0.3}] [expr {$invn_x + 0.9}] [expr {$invn_y + 0.3}]
-
-# vdd: PMOS rings joined, amplifier and inverter sources, trunk to the top rail
-rect m1 [expr {$amp_x + 1.28}] [expr {$amp_y - 0.3}] [expr {$amp_x + 1.68}] [expr {$amp_y + 0.3}]
-rect m1 [expr {$amp_x + 1.68}] [expr {$amp_y - 0.3}] [expr {$amp_x + 2.38}] [expr {$amp_y + 0.3}]
-rect m1 [expr {$amp_x + 1.98}] [expr {$amp_y - 0.3}] [expr {$amp_x + 2.38}] $height
-rect m1 [expr {$invp_x + 0.5}] [expr {$amp_y - 0.105}] [expr {$invp_x + 0.9}] [expr {$amp_y + 0.105}]
-rect m1 [expr {$invp_x + 0.9}] [expr {$amp_y + 0.5}] [expr {$rst_x - 0.9}] [expr {$amp_y + 0.8}]
-rect m1 [expr {$rst_x + 0.9}] [expr {$amp_y + 0.5}] [expr {$amp_x - 1.7}] [expr {$amp_y + 0.8}]
-rect m1 [expr {$rst_x + 0.6}] [expr {$amp_y + 0.7}] [expr {$rst_x + 0.9}] [expr {$dum_y - 0.7}]
-
-# vdiff: reset switch, amplifier and sink drains, C2's tap and the pad at the right edge
-rect m2 [expr {$rst_x + 0.315}] [expr {$amp_y - 0.145}] [expr {$amp_x - 1.09}] [expr {$amp_y + 0.145}]
-rect m2 [expr {$rst_x + 0.6}] [expr {$sink_y - 0.12}] [expr {$rst_x + 0.84}] [expr {$amp_y + 0.145}]
-rect m2 [expr {$rst_x + 0.6}] [expr {$sink_y - 0.12}] [expr {$sink_x - 3.09}] [expr {$sink_y + 0.12}]
-set vdiff_wire [expr {($sink_y + $amp_y) / 2}]
-rect m2 [expr {$rst_x + 0.6}] [expr {$vdiff_wire - 0.12}] [expr {$width - 0.33}] [expr {$vdiff_wire + 0.12}]
-rect m2 [expr {$width - 0.57}] [expr {$vdiff_wire - 0.12}] [expr {$width - 0.33}] [expr {$vdiff_y + 0.3}]
-set vdiff_pad [list [expr {$width - 0.6}] [expr {$vdiff_wire - 0.3}] $width [expr {$vdiff_wire + 0.3}]]
-rect m2 {*}$vdiff_pad
-
-# floating node: reset switch drain, dummy, amplifier gate
-rect m2 [expr {$rst_x - 1.0}] [expr {$amp_y - 0.145}] [expr {$rst_x - 0.315}] [expr {$amp_y + 0.145}]
-rect m2 [expr {$rst_x - 1.0}] [expr {$amp_y - 0.145}] [expr {$rst_x - 0.76}] [expr {$dum_y + 0.145}]
-rect m2 [expr {$rst_x - 1.0}] [expr {$dum_y - 0.145}] [expr {$rst_x - 0.315}] [expr {$dum_y + 0.145}]
-rect m2 [expr {$rst_x - 1.0}] [expr {$float_y - 0.3}] [expr {$float_x + 0.3}] [expr {$float_y + 0.3}]
-rect m2 [expr {$rst_x - 1.0}] [expr {$float_y + 0.06}] [expr {$amp_x + 0.12}] [expr {$float_y + 0.3}]
-rect m2 [expr {$amp_x - 0.89}] [expr {$amp_y + 1.075}] [expr {$amp_x + 0.89}] [expr {$float_y + 0.3}]
-rect m2 [expr {$rst_x + 0.315}] [expr {$dum_y - 0.145}] [expr {$rst_x + 1.14}] [expr {$dum_y + 0.145}]
-rect m2 [expr {$rst_x + 0.9}] [expr {$float_y + 0.06}] [expr {$rst_x + 1.14}] [expr {$dum_y + 0.145}]
-
-# rst_b: reset switch and inverter gates, pad at the bottom
-set rstb_wire [expr {$amp_y - 1.18}]
-rect m2 [expr {$invn_x - 0.115}] [expr {$rstb_wire - 0.12}] [expr {$rst_x + 0.115}] [expr {$rstb_wire + 0.12}]
-rect m2 [expr {$rst_x - 0.115}] [expr {$rstb_wire - 0.12}] [expr {$rst_x + 0.115}] [expr {$amp_y - 0.255}]
-rect m2 [expr {$invp_x - 0.115}] [expr {$rstb_wire - 0.12}] [expr {$invp_x + 0.115}] [expr {$amp_y - 0.255}]
-rect m2 [expr {$invn_x - 0.115}] [expr {$invn_y + 1.575}] [expr {$invn_x + 0.115}] [expr {$rstb_wire + 0.12}]
-set rstb_x 3.82
-rect m2 [expr {$rstb_x - 0.12}] 1.41 [expr {$rstb_x + 0.12}] [expr {$rstb_wire + 0.12}]
-set rstb_pad [list [expr {$rstb_x - 0.3}] 0.81 [expr {$rstb_x + 0.3}] 1.41]
-rect m2 {*}$rstb_pad
-
-# rst: inverter drains to the dummy gate
-rect m2 0.6 [expr {$amp_y - 0.145}] [expr {$invp_x - 0.315}] [expr {$amp_y + 0.145}]
-rect m2 0.6 [expr {$invn_y - 0.12}] [expr {$invn_x - 0.315}] [expr {$invn_y + 0.12}]
-set rst_wire [expr {$dum_y + 1.66}]
-rect m2 0.6 [expr {$invn_y - 0.12}] 0.84 [expr {$rst_wire + 0.12}]
-rect m2 0.6 [expr {$rst_wire - 0.12}] [expr {$rst_x + 0.115}] [expr {$rst_wire + 0.12}]
-rect m2 [expr {$rst_x - 0.115}] [expr {$dum_y + 0.255}] [expr {$rst_x + 0.115}] [expr {$rst_wire + 0.12}]
-
-# vb_diff: pad on the sink's lower gate contact
-set vbdiff_pad [list [expr {$sink_x - 2.2}] 0.81 [expr {$sink_x - 1.6}] 1.41]
-rect m2 {*}$vbdiff_pad
-
-# vsf: pad at the left edge below its tap
-set vsf_pad [list 0 [expr {$vsf_y - 1.6}] 0.6 [expr {$vsf_y - 1.0}]]
-rect m2 {*}$vsf_pad
-rect m2 0.33 [expr {$vsf_y - 1.6}] 0.6 $vsf_y
+# rst: the switch's gate contact faces up, away from the floating node, and
+# rst leaves to the right on Metal3 well above the stack
+set y_rw 9.45
+rect m1 [expr {$x_rst - 0.215}] [expr {$y_rst + 0.295}] [expr {$x_rst + 0.215}] [expr {$y_rst + 0.6}]
+via via1 $x_rst [expr {$y_rst + 0.45}] 0.2 0.15
+path m2 0.2 $x_rst [expr {$y_rst + 0.45}] $x_rst $y_rw
+via via2 $x_rst $y_rw 0.2 0.2
+path m3 0.3 $x_rst $y_rw [expr {$width - 0.15}] $y_rw
 
 # ports in the subcircuit's order
-set index 1
-foreach {net area} [list \
-        vdd [list 0 [expr {$height - 0.6}] $width $height] \
-        vss [list 0 0 $width 0.6] \
-        vsf $vsf_pad vdiff $vdiff_pad rst_b $rstb_pad vb_diff $vbdiff_pad] {
-    box values {*}$area
-    label $net c m2
-    select clear
-    select area label
-    port make $index
-    incr index
-}
-select clear
+pin vdd 1 m2 [lindex $vdd_cut 0] [expr {$height - 0.6}] [lindex $vdd_cut 1] $height
+pin vss 2 m2 [lindex $vss_cut 0] 0 [lindex $vss_cut 1] 0.6
+pin vsf 3 m3 [expr {$width - 0.83}] [expr {$vsf_y - 0.2}] [expr {$width - 0.43}] [expr {$vsf_y + 0.2}]
+pin vdiff 4 m3 [expr {$width - 0.83}] [expr {$vdiff_y - 0.2}] [expr {$width - 0.43}] [expr {$vdiff_y + 0.2}]
+pin rst 5 m3 [expr {$width - 0.6}] [expr {$y_rw - 0.15}] $width [expr {$y_rw + 0.15}]
+pin vb_diff 6 m2 [expr {$x + 1.075}] [expr {$y_l - 0.3}] [expr {$x + 1.365}] [expr {$y_l + 0.3}]
 
-# Magic's start-up cell would be written too
+hints PSD [list 5.0 14.95 7.9 [expr {$ntap_y - 0.4}]]
+thick_oxide [list 0 0 $width $height]
+
 cellname delete (UNNAMED)
 cd $out
 writeall force
-gds write change_amp
+gds write $block
 quit -noprompt
