@@ -41,7 +41,7 @@ set y_m2 12.0
 set y_on 13.4
 set x_m2 [expr {$xs + 0.25}]
 device M2 sg13_hv_nmos $x_m2 $y_m2 1 w 1 l 0.45 {*}$small botc 0
-device Moutn sg13_hv_nmos $xs $y_on 1 w 0.3 l 0.45 {*}$narrow topc 0
+device Moutn sg13_hv_nmos [expr {$xs + 0.1}] $y_on 1 w 0.6 l 0.45 {*}$small topc 0
 # hold pull-down above the clamps, its gate contact on top
 set x_h 3.6
 set y_h 12.75
@@ -50,10 +50,12 @@ device Mhold sg13_hv_nmos $x_h $y_h 0 w 0.3 l 0.45 {*}$narrow botc 0
 # devices as one two-finger device above (drains n2 and nr, shared source)
 set y_l $load_y
 device Mload sg13_hv_pmos $x $y_l 1 w 2 l 4 nf 1 m 1 guard 0 botc 0
-device Moutp sg13_hv_pmos $xs $y_l 1 w 0.3 l 4 {*}$narrow topc 0
-set x_b 3.15
+# the output pull-up is longer than the load, so it starts level with it and
+# runs 2 um further up, clear of the upper device moved to the right
+device Moutp sg13_hv_pmos $xs [expr {$y_l + 1.0}] 1 w 0.3 l 6 {*}$narrow topc 0
+set x_b 4.35
 device Mloads sg13_hv_pmos $x_b $band_y 0 w 4 l 2 nf 2 m 1 guard 0 topc 0
-set x_r 2.0
+set x_r 2.6
 device Mregen sg13_hv_pmos $x_r $band2_y 0 w 0.6 l 0.45 {*}$small botc 0
 
 # supplies and ties
@@ -99,7 +101,7 @@ via via2 $x_n1 [expr {$y_m2 + 0.2}] 0.2 0.2
 # n2 on Metal2 from the riser to the hold pull-down's right end
 set y_hn2 13.95
 via via1 0.4 $y_hn2 0.15 0.2
-rect m1 0.25 $y_on 0.59 $y_hn2
+rect m1 0.25 $y_on 0.55 $y_hn2
 path m2 0.2 0.4 $y_hn2 [expr {$x_h + 0.55}] $y_hn2 [expr {$x_h + 0.55}] $y_h
 rect m1 [expr {$x_h + 0.265}] [expr {$y_h - 0.105}] [expr {$x_h + 0.75}] [expr {$y_h + 0.105}]
 via via1 [expr {$x_h + 0.55}] $y_h 0.2 0.105
@@ -117,12 +119,11 @@ rect m1 [expr {$x + 0.78}] [expr {$y_c2 - 0.505}] [expr {$x + 1.34}] [expr {$y_c
 # n2: second stage drain, output gates on Metal1, then Metal3 to the upper
 # device's n2 finger and the regeneration drain
 rect m1 0.3 [expr {$y_m2 - 0.565}] [expr {$xs + 0.105}] [expr {$y_m2 - 0.365}]
-rect m1 0.3 [expr {$y_m2 - 0.565}] 0.5 [expr {$y_l + 1.0}]
-set y_n2 [expr {$y_l + 1.0}]
-via via1 0.45 $y_n2 0.15 0.15
-via via2 0.45 $y_n2 0.2 0.2
-path m3 0.3 0.45 $y_n2 0.45 [expr {$band_y - 1.2}] [expr {$x_b - 2.38}] [expr {$band_y - 1.2}]
-via via2 [expr {$x_b - 2.38}] [expr {$band_y - 1.2}] 0.1 0.1
+# The riser runs on up past the output pull-up and over to the n2 finger on
+# Metal1, since Metal3 there would cross out.
+set y_n2 [expr {$band_y + 0.23}]
+rect m1 0.3 [expr {$y_m2 - 0.565}] 0.5 [expr {$y_n2 + 0.1}]
+rect m1 0.3 [expr {$y_n2 - 0.1}] [expr {$x_b - 2.23}] [expr {$y_n2 + 0.1}]
 # n2 finger up on Metal1 to the regeneration drain
 rect m1 [expr {$x_b - 2.53}] [expr {$band_y + 1.9}] [expr {$x_b - 2.23}] [expr {$band2_y + 0.1}]
 rect m1 [expr {$x_b - 2.53}] [expr {$band2_y - 0.1}] [expr {$x_r - 0.4}] [expr {$band2_y + 0.1}]
@@ -140,11 +141,16 @@ via via1 1.1 $y_g 0.15 0.15
 via via2 1.1 $y_g 0.2 0.2
 rect m1 0.95 [expr {$y_g - 0.08}] [expr {$x_r - 0.1}] [expr {$y_g + 0.08}]
 
-# vdd: output pull-up's source to the load's, load to the upper device's source
-rect m1 [expr {$xs - 0.105}] [expr {$y_l + 2.04}] [expr {$x - 0.93}] [expr {$y_l + 2.34}]
-via via2 $x_b [expr {$y_l + 2.19}] 0.1 0.1
+# vdd: load's source over Metal3 to the upper device's source, output
+# pull-up's source on Metal2 to the rail
+set x_vdd [expr {$x + 0.68}]
+via via2 $x_vdd [expr {$y_l + 2.19}] 0.1 0.1
+path m3 0.3 $x_vdd [expr {$y_l + 2.19}] $x_vdd $band_y $x_b $band_y
 via via2 $x_b $band_y 0.1 0.1
-path m3 0.3 $x_b [expr {$y_l + 2.19}] $x_b $band_y
+set y_pt [expr {$y_l + 4.19}]
+rect m1 [expr {$xs - 0.105}] [expr {$y_pt - 0.15}] [expr {$xs + 0.105}] [expr {$y_pt + 0.45}]
+via via1 $xs $y_pt 0.105 0.15
+path m2 0.3 $xs $y_pt 0.5 $y_pt 0.5 [expr {$height - 0.3}]
 rect m1 [expr {$x_b - 0.15}] $band_y [expr {$x_b + 0.15}] [expr {$ntap_y - 0.2}]
 
 # nr: upper device's nr finger to the regeneration source
