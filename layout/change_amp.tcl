@@ -164,7 +164,7 @@ set x $col_amp
 set y_amp 5.12
 set y_l $load_y
 set small {nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.25}
-device Mamp sg13_hv_nmos $x $y_amp 1 w 2 l 2 nf 1 m 1 guard 0 botc 0
+device Mamp sg13_hv_nmos $x $y_amp 1 w 2 l 2 nf 1 m 1 guard 0 botc 0 viagate 0
 device Mload sg13_hv_pmos $x $y_l 1 w 2 l 4 nf 1 m 1 guard 0 botc 0
 set x_rst 6.9
 set y_rst 8.3
@@ -219,7 +219,7 @@ via via1 $x_vd $y_d 0.15 0.15
 path m2 0.2 $x_vd $y_d $x_vd [expr {$y_l - 2.19}]
 via via1 $x_vd [expr {$y_l - 2.19}] 0.15 0.15
 rect m1 $x_vd [expr {$y_l - 2.34}] [expr {$x - 0.85}] [expr {$y_l - 2.04}]
-via via2 $x_vd $vdiff_y 0.2 0.2
+via via2 $x_vd $vdiff_y 0.1 0.2
 path m3 0.3 $x_vd $vdiff_y [expr {$width - 0.63}] $vdiff_y
 
 # rst: the switch's gate contact faces up, away from the floating node, and

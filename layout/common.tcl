@@ -184,7 +184,7 @@ proc vss_rail {x1 x2} {
     rect m1 $x1 0 $x2 0.6
     rect m2 $x1 0 $x2 0.6
     via1_row $x1 $x2 0.3
-    tap p [expr {$x1 + 0.1}] 0.15 [expr {$x2 - 0.1}] 0.45
+    tap p $x1 0.15 $x2 0.45
 }
 proc vdd_rail {x1 x2 {tie 1}} {
     set top $::height

@@ -105,8 +105,8 @@ via via2 $x_riser $y_n2 0.2 0.2
 via via1 $x_riser $y_n2 0.15 0.2
 rect m1 [expr {$x_riser - 0.1}] $y_n2 [expr {$x_riser + 0.1}] [expr {$y_l + 1.0}]
 set y_r [expr {$y_l + 1.0}]
-via via1 $x_riser $y_r 0.15 0.15
-via via2 $x_riser $y_r 0.2 0.2
+via via1 $x_riser $y_r 0.15 0.25
+via via2 $x_riser $y_r 0.15 0.25
 set y_top [expr {$y_2l + 2.19}]
 path m3 0.3 $x_riser $y_r $x_riser [expr {$y_top + 0.05}] [expr {$x_2l + 0.65}] [expr {$y_top + 0.05}]
 via via2 [expr {$x_2l + 0.65}] $y_top 0.1 0.1
@@ -119,8 +119,9 @@ via via1 [expr {$x_r + 0.5}] $band2_y 0.105 0.15
 # the regeneration gate
 via via1 [expr {$x_on - 0.415}] $y_on 0.15 0.105
 set y_out 15.05
-path m2 0.2 [expr {$x_on - 0.415}] $y_on [expr {$x_on - 0.415}] $y_out
-via via2 [expr {$x_on - 0.415}] $y_out 0.15 0.15
+# its via sits 0.1 um low, clear of the change amplifier's load drain
+path m2 0.2 [expr {$x_on - 0.415}] $y_on [expr {$x_on - 0.415}] [expr {$y_out - 0.1}]
+via via2 [expr {$x_on - 0.415}] [expr {$y_out - 0.1}] 0.15 0.15
 path m3 0.2 [expr {$x_on - 0.415}] $y_out $xs $y_out
 via via2 $xs $y_out 0.2 0.2
 via via1 $xs $y_out 0.15 0.15
@@ -154,7 +155,7 @@ via via1 [expr {$x_r - 0.415}] $band2_y 0.15 0.15
 # the second stage's load, whose contact faces the right edge
 rect m1 [expr {$x - 1.325}] [expr {$y_l + 1.9}] [expr {$x - 1.115}] [expr {$band_y - 2.115}]
 rect m1 [expr {$x - 1.325}] [expr {$band_y - 2.325}] [expr {$x_b + 0.94}] [expr {$band_y - 2.115}]
-set x_vb 12.6
+set x_vb 12.5
 path m2 0.2 [expr {$x_b + 0.8}] [expr {$band_y - 2.29}] $x_vb [expr {$band_y - 2.29}]
 rect m2 [expr {$x_2l + 1.2}] [expr {$band_y - 2.39}] [expr {$x_vb + 0.1}] [expr {$y_2l + 1.94}]
 

@@ -59,7 +59,9 @@ set x_r 2.6
 device Mregen sg13_hv_pmos $x_r $band2_y 0 w 0.6 l 0.45 {*}$small botc 0
 
 # supplies and ties
-vss_rail 0 [lindex $vss_cut 0]
+# Magic ends this tie 0.1 um short of the cut, so it is drawn 0.1 um into
+# the amplifier's stretch, where both are vss.
+vss_rail 0 [expr {[lindex $vss_cut 0] + 0.1}]
 vdd_rail 0 [lindex $vdd_cut 0]
 rect nwell 0 $well_bottom 6.0 $height
 

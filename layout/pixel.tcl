@@ -1,4 +1,4 @@
-# bhinna-pixel core: the five blocks placed and wired
+# bhinna-pixel core: the leaf blocks placed and wired
 units microns
 drc off
 
@@ -37,9 +37,17 @@ proc via {type x y {lower_pad 1}} {
     rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+proc hints_thkox {args} {
+    set values {}
+    foreach v [concat {*}$args] {lappend values [expr {round($v / 0.005)}]}
+    units internal
+    property MASKHINTS_THKOX [join $values]
+    units microns
+}
+
 # leaf placed by its origin, so that its lower-left corner lands on (x, y)
-# Placing by the bounding box would not do: the comparator's sink cell reaches
-# 0.04 um past both its side edges, and the abutments would open.
+# Placing by the bounding box would not do: generated device cells reach
+# past some leaves' edges, and the abutments would open.
 # A leaf turned 90 degrees counterclockwise has its origin at the lower
 # right, one leaf height further right.
 proc place {cell name x y {turned_height 0}} {
@@ -66,64 +74,52 @@ proc at {name x y} {
 }
 
 # floorplan
-# The comparators sit right of the change amplifier, 0.31 um higher, so that
-# the three PMOS share one row (y = 7.58) and the three sinks another (2.70).
-# The 0.38 um gap above them and the 0.35 um gap above the reset switch keep
-# the thick-oxide markers 0.86 um apart. The follower is turned so that it
-# fits between the change amplifier and the photoreceptor, its vdd rail
-# against the change amplifier and its vss rail against the photoreceptor.
+# The change detector fills the left column: the change amplifier and both
+# comparators are placed on one origin, the comparators drawn into the
+# amplifier's footprint under its MIM array and shield. The follower, turned,
+# and the photoreceptor share the top of the right column, and the reset
+# switch takes the rest of it below them.
 set amp_width 12.84
-set cmp_width 8.24
-set cmp_height 9.76
-set rs_width 16.5
-set rs_height 7.75
+set amp_height 28.4
 set sf_width 9.76
 set sf_height 4.9
 set pr_width 12.1
 set pr_height 11.15
-set row_shift 0.31
-set rs_y [expr {$row_shift + $cmp_height + 0.38}]
-set top_y [expr {$rs_y + $rs_height + 0.35}]
+set width [expr {$amp_width + $sf_height + $pr_width}]
+set height 30.0
+set top_y [expr {$height - $pr_height}]
 set pr_x [expr {$amp_width + $sf_height}]
-set width [expr {$pr_x + $pr_width}]
-set height [expr {$top_y + $pr_height}]
 
 place change_amp Xamp 0 0
-place comparator Xon $amp_width $row_shift
-place comparator Xoff [expr {$amp_width + $cmp_width}] $row_shift
-place reset_switch Xrs $amp_width $rs_y
+place comparator_on Xon 0 0
+place comparator_off Xoff 0 0
 place source_follower Xsf $amp_width $top_y $sf_height
 place photoreceptor Xpr $pr_x $top_y
 
-# vss
-# The change amplifier's rail meets the comparators' by abutment. The reset
-# switch and the photoreceptor join them through a strap along the right edge.
-set strap_x [expr {$width - 0.28}]
-set cmp_right [expr {$amp_width + 2 * $cmp_width}]
-set rs_right [expr {$amp_width + $rs_width}]
-foreach layer {m1 m2} {
-    rect $layer $strap_x $row_shift $width [expr {$top_y + 0.5}]
-    rect $layer $cmp_right $row_shift $width [expr {$row_shift + 0.5}]
-}
-rect m1 $rs_right $rs_y $width [expr {$rs_y + 0.7}]
-rect m2 $rs_right [expr {$rs_y + 0.15}] $width [expr {$rs_y + 0.55}]
+# one thick-oxide marker over the change detector's column, the follower and
+# the photoreceptor's left edge
+# The three leaves end theirs 0.005 um apart along the top, and the
+# follower's and the photoreceptor's would start within 0.86 um of theirs.
+# Magic keeps only the first rectangle of a hint here, so one rectangle
+# covers them all.
+hints_thkox [list 0 0 [expr {$pr_x + 0.8}] $amp_height]
 
 # vdd
-# The comparators' rail and the reset switch's strap reach the change
-# amplifier's vdd trunk (x 10.7 to 11.1) on Metal1. The follower's rail meets
-# the change amplifier's top rail by abutment, and a rail over the follower
-# joins it to the photoreceptor's.
-set trunk_x 10.7
-rect m1 $trunk_x [expr {$row_shift + $cmp_height - 0.6}] $amp_width [expr {$row_shift + $cmp_height}]
-rect m1 $trunk_x [expr {$rs_y + 6.7}] $amp_width [expr {$rs_y + 7.2}]
+# The follower's rail meets the change detector's top rail at the shared
+# edge, and a rail over the follower joins it to the photoreceptor's.
 set sf_top [expr {$top_y + $sf_width}]
 foreach layer {m1 m2} {
     rect $layer $amp_width $sf_top [expr {$amp_width + 0.6}] [expr {$height - 0.6}]
     rect $layer $amp_width [expr {$height - 0.6}] $pr_x $height
 }
 
-# vdiff, change amplifier's riser to the comparators' line
-rect m2 [expr {$amp_width - 0.57}] [expr {$row_shift + 8.45}] [expr {$amp_width + 0.4}] [expr {$row_shift + 8.75}]
+# vss strap along the right edge, from the change detector's rail to the
+# photoreceptor's
+set strap_x [expr {$width - 0.28}]
+foreach layer {m1 m2} {
+    rect $layer $amp_width 0 $width 0.6
+    rect $layer $strap_x 0 $width [expr {$top_y + 0.5}]
+}
 
 # vpr
 lassign [at Xsf 1.78 3.765] x1 y1
@@ -132,46 +128,34 @@ via via2 $x1 $y1
 via via2 $x2 $y2
 path m3 0.3 $x1 $y1 $x2 $y1 $x2 $y2
 
-# vsf, over the change amplifier to its tap at the left edge
-# The route stays on Metal3, under the change amplifier's shield.
+# vsf, from the follower down to the change amplifier's tap at its right edge
 lassign [at Xsf 3.38 1.89] x1 y1
 via via2 $x1 $y1
-path m3 0.3 $x1 $y1 0.63 $y1 0.63 16.74
+path m3 0.3 $x1 $y1 $x1 17.48 12.41 17.48
 
-# on and off_b
-# Both come up on Metal4 across the port tracks. on lands on the reset switch's
-# on track 1.8 um left of its comparator's output, because right under the
-# off_b pad it picked up 0.18 fF from off_b. off_b comes over the PMOS row on
-# Metal3, above the Schmitt trigger's Metal2, and down onto its pad.
-lassign [at Xon 7.79 4.65] x1 y1
-lassign [at Xrs 6.0 3.15] x2 y2
-via via2 $x1 $y1
-via via3 $x1 $y1
-path m4 0.3 $x1 $y1 $x2 $y1 $x2 $y2
-via via3 $x2 $y2
-via via2 $x2 $y2 0
+# vdiff onto the OFF comparator's gate contact, under the amplifier's track
+via via2 8.5 10.92 0
 
-lassign [at Xoff 7.79 4.65] x1 y1
-lassign [at Xrs 7.1 4.25] x2 y2
-set y_high [expr {$rs_y + 6.2}]
-via via2 $x1 $y1
-via via3 $x1 $y1
-path m4 0.3 $x1 $y1 $x1 $y_high
-via via3 $x1 $y_high
-path m3 0.3 $x1 $y_high $x2 $y_high $x2 $y2
-via via2 $x2 $y2
+# hold, one track across both comparators
+path m3 0.3 3.6 13.35 [expr {$amp_width + 1.5}] 13.35
+path m3 0.4 7.6 12.85 7.6 13.35
 
-# rst_b, onto the change amplifier's rst_b wire
-# Keep this route 1.75 um or more from the floating node's wiring. rst_b still
-# rises about 1.3 V after the switch opens, so each 0.01 fF it adds to the
-# floating node is about 1.2 mV of release offset. This route adds 0.045 fF,
-# and 0.071 fF when it came down 1 um away.
-lassign [at Xrs 1.25 4.9] x1 y1
-set x2 1.75
-set y2 6.4
-via via2 $x1 $y1
-via via2 $x2 $y2 0
-path m3 0.2 $x1 $y1 $x2 $y1 $x2 $y2
+# on and off_b out to the reset switch's column
+# on steps under off_b's riser on Metal2, where nothing else runs.
+set y_on 16.6
+path m3 0.3 1.6 16.2 1.6 $y_on 10.7 $y_on
+via via2 10.7 $y_on
+path m2 0.3 10.7 $y_on 11.9 $y_on
+via via2 11.9 $y_on
+path m3 0.3 11.9 $y_on [expr {$amp_width + 1.5}] $y_on
+path m3 0.3 11.3 15.75 [expr {$amp_width + 1.5}] 15.75
+
+# vdiff and rst wires of the pixel itself, labelled for the benches' probes
+foreach {name y} {vdiff 10.92 rst 9.45} {
+    path m3 0.3 12.41 $y [expr {$amp_width + 1.5}] $y
+    box values [expr {$amp_width + 0.5}]um [expr {$y - 0.15}]um [expr {$amp_width + 1.0}]um [expr {$y + 0.15}]um
+    label $name c m3
+}
 
 # ports
 # Every port has a Metal3 or Metal2 pad on the pixel's edge.
@@ -199,47 +183,12 @@ foreach {name block x y} {pd Xpr 6.9 5.32 vb_pr Xpr 3.77 8.4 vb_cas Xpr 2.27 4.8
     path m3 0.3 $x $y $x [expr {$height - 0.15}]
     port_pad m3 $name [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
 }
-
-# bias lines at the bottom edge
-foreach {name block x y} {vb_diff Xamp 6.82 1.11 vb_on Xon 4.12 1.39 vb_off Xoff 4.12 1.39} {
-    lassign [at $block $x $y] x y
-    via via2 $x $y
-    path m3 0.3 $x $y $x 0.15
-    port_pad m3 $name [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
-}
-
-# reset switch ports on tracks to the right edge, the rightmost pad lowest
-# hold takes the top track, so that the quiet hold and not ack lies next to
-# the off_b route. ack steps over hold's riser on Metal4.
-foreach {name x row} {hold 1.72 3 ack 0.79 2 req_on 11.31 1 req_off 14.82 0} {
-    lassign [at Xrs $x 0.3] x y
-    set y_track [expr {$y + 0.6 * $row}]
-    via via2 $x $y
-    if {$name eq "ack"} {
-        lassign [at Xrs 1.72 0.3] x_hold
-        set x_step [expr {$x_hold + 0.6}]
-        path m3 0.28 $x $y $x $y_track [expr {$x_hold - 0.6}] $y_track
-        via via3 [expr {$x_hold - 0.6}] $y_track
-        path m4 0.3 [expr {$x_hold - 0.6}] $y_track $x_step $y_track
-        via via3 $x_step $y_track
-        set x $x_step
-        set y $y_track
-    }
-    path m3 0.28 $x $y $x $y_track [expr {$width - 0.14}] $y_track
-    set pad($name) [list [expr {$width - 0.6}] [expr {$y_track - 0.14}] $width [expr {$y_track + 0.14}]]
-}
-
-# vb_refr over the top of the reset switch on Metal4, away from the requests
-lassign [at Xrs 3.5 0.3] x y
-set y_track [expr {$rs_y + 7.05}]
-via via2 $x $y
-via via3 $x $y
-path m4 0.3 $x $y $x $y_track [expr {$width - 0.4}] $y_track
-via via3 [expr {$width - 0.4}] $y_track
-set pad(vb_refr) [list [expr {$width - 0.6}] [expr {$y_track - 0.2}] $width [expr {$y_track + 0.2}]]
-
-foreach name {vb_refr hold ack req_on req_off} {
-    port_pad m3 $name {*}$pad($name)
+# the change detector's bias lines rise from the loads' gate contacts, clear
+# of the tracks below them
+foreach {name x y} {vb_diff 7.64 17.66 vb_on 4.34 17.66 vb_off 8.5 17.66} {
+    via via2 $x $y 0
+    path m3 0.3 $x $y $x [expr {$height - 0.15}]
+    port_pad m3 $name [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
 }
 
 select top cell
