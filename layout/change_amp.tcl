@@ -183,7 +183,7 @@ foreach dx {-0.55 0.55} {
 }
 
 # vdd: load source over Metal3 to the rail
-set x_vdd 6.6
+set x_vdd 7.05
 via via2 $x_vdd [expr {$y_l + 2.19}] 0.1 0.1
 path m3 0.3 $x_vdd [expr {$y_l + 2.19}] $x_vdd [expr {$height - 0.3}]
 via via2 $x_vdd [expr {$height - 0.3}] 0.2 0.2

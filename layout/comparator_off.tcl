@@ -131,7 +131,7 @@ set y_g [expr {$band2_y + 0.52}]
 set y_cross [expr {$band2_y - 0.2}]
 set x_gv [expr {$x_r - 0.9}]
 path m3 0.3 $x_out $y_out $x_out $y_cross $x_gv $y_cross $x_gv $y_g
-via via2 $x_gv $y_g 0.2 0.2
+via via2 $x_gv $y_g 0.15 0.25
 via via1 $x_gv $y_g 0.15 0.15
 rect m1 $x_gv [expr {$y_g - 0.08}] [expr {$x_r + 0.1}] [expr {$y_g + 0.08}]
 

@@ -183,12 +183,13 @@ foreach {name block x y} {pd Xpr 6.9 5.32 vb_pr Xpr 3.77 8.4 vb_cas Xpr 2.27 4.8
     path m3 0.3 $x $y $x [expr {$height - 0.15}]
     port_pad m3 $name [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
 }
-# the change detector's bias lines rise from the loads' gate contacts, clear
-# of the tracks below them
-foreach {name x y} {vb_diff 7.64 17.66 vb_on 4.34 17.66 vb_off 8.5 17.66} {
+# the change detector's bias lines, from the loads' gate contacts over to
+# three tracks between the ON comparator's upper PMOS wiring and the
+# amplifier's vdd riser, clear of the OFF comparator's Metal3 above its load
+foreach {name x y x_track y_turn} {vb_diff 7.64 17.66 5.65 17.66 vb_on 4.34 17.66 5.1 17.66 vb_off 8.5 17.66 6.2 19.2} {
     via via2 $x $y 0
-    path m3 0.3 $x $y $x [expr {$height - 0.15}]
-    port_pad m3 $name [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
+    path m3 0.3 $x $y $x $y_turn $x_track $y_turn $x_track [expr {$height - 0.15}]
+    port_pad m3 $name [expr {$x_track - 0.3}] [expr {$height - 0.6}] [expr {$x_track + 0.3}] $height
 }
 
 select top cell

@@ -30,7 +30,7 @@ The three leaves' rails and substrate ties join by abutment at x = 4.77 and 8.07
 | hold | Metal3 at y = 13.35 um from the ON comparator's port across the OFF comparator's to x = 14.34 um |
 | on | Metal3 at y = 16.6 um from the ON comparator's output, stepping under the OFF comparator's output riser on Metal2 at x = 10.7 to 11.9 um |
 | off_b | Metal3 at y = 15.75 um from the OFF comparator's output |
-| vb_diff, vb_on, vb_off | Metal3 straight up from the loads' gate contacts at x = 7.64, 4.34 and 8.5 um to pads on the top edge |
+| vb_diff, vb_on, vb_off | Metal3 from the loads' gate contacts over to three tracks at x = 5.65, 5.1 and 6.2 um, and up them to pads on the top edge |
 
 The vdiff, rst, hold, on and off_b stubs end in the reset switch's column, where they will be joined to its pads.
 
@@ -41,9 +41,9 @@ The vdiff, rst, hold, on and off_b stubs end in the reset switch's column, where
 | vdd | Metal2 | (13.14, 29.70) | top |
 | vss | Metal2 | (0.30, 0.30) | bottom |
 | pd, vb_pr, vb_cas, vb_sf | Metal3 | above their blocks, as before | top |
-| vb_diff | Metal3 | (7.64, 29.70) | top |
-| vb_on | Metal3 | (4.34, 29.70) | top |
-| vb_off | Metal3 | (8.50, 29.70) | top |
+| vb_diff | Metal3 | (5.65, 29.70) | top |
+| vb_on | Metal3 | (5.10, 29.70) | top |
+| vb_off | Metal3 | (6.20, 29.70) | top |
 | vb_refr, hold, ack, req_on, req_off | | from the reset switch | right |
 
 ## Results
@@ -57,6 +57,14 @@ The pixel as drawn now, without the reset switch, passes the kit's DRC with no v
 **Cause.** Each leaf's p+ tie stopped 0.1 um short of its stretch's ends, and Magic ends the ON comparator's a further 0.1 um short.
 
 **Fix.** The ties run to the ends of each stretch, and the ON comparator's stretch reaches 0.1 um into the amplifier's, where both are vss.
+
+## Bias lines shorted to vdd and to each other
+
+**Seen.** The first LVS of the pixel reported vdd shorted to vb_on and vb_diff to vb_off.
+
+**Cause.** The bias lines ran straight up on Metal3 from the loads' gate contacts. vb_on crossed the ON comparator's Metal3 from its load's source to the upper PMOS pair, and vb_diff and vb_off crossed the OFF comparator's out route to its regeneration gate.
+
+**Fix.** The three lines turn left onto tracks at x = 5.1, 5.65 and 6.2 um, between the ON comparator's upper wiring and the change amplifier's vdd riser, which moved from x = 6.6 to 7.05 um to make room. vb_off turns at y = 19.2 um, above vb_diff's turn.
 
 ## Spacings between the leaves' wiring
 
