@@ -189,7 +189,7 @@ foreach {name block x y} {pd Xpr 6.9 5.32 vb_pr Xpr 3.77 8.4 vb_cas Xpr 2.27 4.8
 foreach {name x y x_track y_turn} {vb_diff 7.64 17.66 5.65 17.66 vb_on 4.34 17.66 5.1 17.66 vb_off 8.5 17.66 6.2 19.2} {
     via via2 $x $y 0
     path m3 0.3 $x $y $x $y_turn $x_track $y_turn $x_track [expr {$height - 0.15}]
-    port_pad m3 $name [expr {$x_track - 0.3}] [expr {$height - 0.6}] [expr {$x_track + 0.3}] $height
+    port_pad m3 $name [expr {$x_track - 0.15}] [expr {$height - 0.6}] [expr {$x_track + 0.15}] $height
 }
 
 select top cell

@@ -64,7 +64,7 @@ The pixel as drawn now, without the reset switch, passes the kit's DRC with no v
 
 **Cause.** The bias lines ran straight up on Metal3 from the loads' gate contacts. vb_on crossed the ON comparator's Metal3 from its load's source to the upper PMOS pair, and vb_diff and vb_off crossed the OFF comparator's out route to its regeneration gate.
 
-**Fix.** The three lines turn left onto tracks at x = 5.1, 5.65 and 6.2 um, between the ON comparator's upper wiring and the change amplifier's vdd riser, which moved from x = 6.6 to 7.05 um to make room. vb_off turns at y = 19.2 um, above vb_diff's turn.
+**Fix.** The three lines turn left onto tracks 0.55 um apart, each ending in a pad as wide as the track, at x = 5.1, 5.65 and 6.2 um, between the ON comparator's upper wiring and the change amplifier's vdd riser, which moved from x = 6.6 to 7.05 um to make room. vb_off turns at y = 19.2 um, above vb_diff's turn.
 
 ## Spacings between the leaves' wiring
 
