@@ -28,7 +28,7 @@ The amplifier NMOS and its PMOS load are turned and sit in the middle column at 
 | Corner | Schematic | Extraction |
 |---|---|---|
 | tt | 9.03 | 8.71 |
-| ss_cold | 9.10 | 8.80 |
+| ss_cold | 9.10 | 8.79 |
 | ff_hot | 8.94 | 8.60 |
 
 The extraction misses the row's floor of 8.75 at tt and ff_hot. The NMOS amplifier gives 8.94 to 9.10 on the schematic, against 9.37 to 9.58 for the PMOS one, so the row's window, which was set for the PMOS amplifier and the ratios trimmed for it, now leaves no room for the 0.3 that the extraction takes off. The extraction has 21.5 fF from the floating node to vss, mostly the shield, 3.67 fF to vsf, 1.10 fF to vdiff and 0.03 fF to rst, close to the old block's figures. The row is kept as it was; the threshold ratios have to be trimmed again on this amplifier before its window can be set anew.
