@@ -1,5 +1,5 @@
 * bhinna-pixel ON comparator: out rises when vdiff falls past the ON level
-.subckt comparator_on vdd vss vdiff out vb_th
+.subckt comparator_on vdd vss vdiff hold out vb_th
 
 * first stage
 * three times the amplifier's W/L at its L, so it carries 3 I_diff at the
@@ -16,7 +16,7 @@ XMclamp2 nc nc vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=
 * second stage
 * M2 is narrow because the first stage's small surplus current has to swing
 * its Miller capacitance. The pull-up, 4 I_on, flows only during an event.
-XM2 n2 n1 vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM2 n2 n1 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM2load n2 vb_th vdd vdd sg13_hv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * regeneration
 * Another 4 I_on of pull-up while out is low. It is dropped as out rises, so
@@ -25,8 +25,14 @@ XMregen n2 out nr vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u p
 XMregenload nr vb_th vdd vdd sg13_hv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output
-* A weak PMOS puts the trip near 0.8 V, which n2 reaches early on its limited
-* current, and holds the crowbar current to about 1 uA.
+* A weak PMOS puts the trip near 0.8 V and holds the crowbar current to about
+* 1 uA.
 XMoutp out n2 vdd vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMoutn out n2 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* hold
+* While held, and in power-down where no bias current drives n2, n2 is pulled
+* low, so out rests high and draws nothing. The reset switch blocks the
+* request until its release enable rises, long after out has fallen.
+XMhold n2 hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends comparator_on

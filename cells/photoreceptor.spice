@@ -20,7 +20,8 @@ XCc2 pd vpr cap_cmim w=2.6u l=2.6u
 * power-down level
 * vb_cas is clamped to 0 while the biases are off, so this PMOS holds vpr near
 * its working level and pd just below it, and the loop wakes from there. In
-* operation its gate sits at least 0.2 V below vpr, against a body-raised
-* threshold near 1 V, and it is off. Narrow and long for least load on vpr.
+* operation its gate sits close to vpr (0.11 V below it at ff_hot and 1 nA,
+* 0.06 V above it at 10 pA), against a body-raised threshold near 1 V, so it
+* is off. Narrow and long for least load on vpr.
 XMpdn vss vb_cas vpr vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends photoreceptor

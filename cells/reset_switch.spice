@@ -8,10 +8,12 @@ XMhbp hold_b hold vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.8
 XMhbn hold_b hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * refractory node
-* set by ack or hold, then run down by ib_refr; the same size as its bias diode
+* Set by ack or hold, then run down on 0.3 of ib_refr, which makes the
+* refractory time about 1 us at 4 nA. The comparators must have recovered from
+* the last event before the release enable rises and opens the request gates.
 XMrefack refr ack_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMrefhold refr hold_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMrefr refr vb_refr vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrefr refr vb_refr vss vss sg13_hv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * release enable
 * An inverter on refr whose pull-down is a copy of ib_refr, so it draws no more
@@ -21,6 +23,9 @@ XMenn enable refr enable_s vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p p
 XMenl enable_s vb_refr vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMenack enable ack vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMenhold enable hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Once enable starts to rise it pulls refr down, so the enable snaps high
+* instead of crawling up with refr.
+XMenfb refr enable vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * switch gate
 * rst is held at vdd until the enable rises, then runs down on the discharge,
@@ -31,22 +36,24 @@ XMrsten rst enable rst_s vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=
 * 0.15 of the amplifier's W/L at its L
 XMdis rst_s vdiff vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* ON request, gated by hold
+* ON request, gated by the release enable
+* Requests wait until the switch is released, so a comparator that was held
+* or is still recovering from the last event raises none.
 XMnonp1 on_n on vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMnonp2 on_n hold_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMnonp2 on_n enable vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMnonn1 on_n on on_s vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMnonn2 on_s hold_b vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMnonn2 on_s enable vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * driver sized for 50 fF of column wire in about 10 ns
 XMdonp req_on on_n vdd vdd sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMdonn req_on on_n vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* OFF request, gated by hold, sized as the ON side
+* OFF request, gated by the release enable, sized as the ON side
 XMoffp off off_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMoffn off off_b vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMnoffp1 off_n off vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMnoffp2 off_n hold_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMnoffp2 off_n enable vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMnoffn1 off_n off off_s vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMnoffn2 off_s hold_b vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMnoffn2 off_s enable vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMdoffp req_off off_n vdd vdd sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMdoffn req_off off_n vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends reset_switch
