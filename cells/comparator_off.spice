@@ -14,10 +14,10 @@ XMload n1 vb_th vdd vdd sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.6
 XMclamp n1 n1 vss vss sg13_hv_nmos w=0.3u l=12u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * second stage
-* M2 is narrow to keep its Miller capacitance small. The pull-up, I_off/2,
+* M2 is narrow to keep its Miller capacitance small. The pull-up, I_off,
 * flows at rest.
 XM2 n2 n1 vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM2load n2 vb_th vdd vdd sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM2load n2 vb_th vdd vdd sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * regeneration
 * Another 4 I_off of pull-up while out is low. It joins as out falls, so n2
 * rises through the inverter's range at once, and it is dropped as out rises.
@@ -28,8 +28,8 @@ XMregenload nr vb_th vdd vdd sg13_hv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u p
 * output
 * A weak PMOS puts the trip near 0.8 V and holds the crowbar current to about
 * 1 uA.
-XMoutp out n2 vdd vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMoutn out n2 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoutp out n2 vdd vdd sg13_hv_pmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoutn out n2 vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * hold
 * While held, and in power-down where no bias current drives n2, n2 is pulled

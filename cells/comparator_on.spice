@@ -27,8 +27,8 @@ XMregenload nr vb_th vdd vdd sg13_hv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u p
 * output
 * A weak PMOS puts the trip near 0.8 V and holds the crowbar current to about
 * 1 uA.
-XMoutp out n2 vdd vdd sg13_hv_pmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMoutn out n2 vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoutp out n2 vdd vdd sg13_hv_pmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoutn out n2 vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * hold
 * While held, and in power-down where no bias current drives n2, n2 is pulled

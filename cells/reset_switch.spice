@@ -2,8 +2,10 @@
 .subckt reset_switch vdd vss vdiff on off_b ack hold vb_refr req_on req_off rst
 
 * input complements
-XMackbp ack_b ack vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMackbn ack_b ack vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* ack's inverter is long, to keep its crowbar current small on every event's
+* two ack edges; it drives one small gate.
+XMackbp ack_b ack vdd vdd sg13_hv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMackbn ack_b ack vss vss sg13_hv_nmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMhbp hold_b hold vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMhbn hold_b hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
@@ -38,22 +40,24 @@ XMdis rst_s vdiff vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u 
 
 * ON request, gated by the release enable
 * Requests wait until the switch is released, so a comparator that was held
-* or is still recovering from the last event raises none.
-XMnonp1 on_n on vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* or is still recovering from the last event raises none. The comparators'
+* outputs rise on weak PMOS, so every PMOS that they drive here is weak too,
+* which keeps the crowbar current of each gate on those edges small.
+XMnonp1 on_n on vdd vdd sg13_hv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMnonp2 on_n enable vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMnonn1 on_n on on_s vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMnonn2 on_s enable vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * driver sized for 50 fF of column wire in about 10 ns
-XMdonp req_on on_n vdd vdd sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMdonn req_on on_n vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdonp req_on on_n vdd vdd sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdonn req_on on_n vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * OFF request, gated by the release enable, sized as the ON side
-XMoffp off off_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMoffp off off_b vdd vdd sg13_hv_pmos w=0.3u l=1.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMoffn off off_b vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMnoffp1 off_n off vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMnoffp1 off_n off vdd vdd sg13_hv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMnoffp2 off_n enable vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMnoffn1 off_n off off_s vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMnoffn2 off_s enable vss vss sg13_hv_nmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMdoffp req_off off_n vdd vdd sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMdoffn req_off off_n vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdoffp req_off off_n vdd vdd sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMdoffn req_off off_n vss vss sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends reset_switch
