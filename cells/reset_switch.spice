@@ -26,8 +26,9 @@ XMenl enable_s vb_refr vss vss sg13_hv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u
 XMenack enable ack vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMenhold enable hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * Once enable starts to rise it pulls refr down, so the enable snaps high
-* instead of crawling up with refr.
-XMenfb refr enable vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* instead of crawling up with refr. At 0.3/0.45 the snap was so sharp that
+* the function bench stopped with "timestep too small" at ff_hot.
+XMenfb refr enable vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * switch gate
 * rst is held at vdd until the enable rises, then runs down on the discharge,
