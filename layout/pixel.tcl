@@ -89,20 +89,22 @@ set width [expr {$amp_width + $sf_height + $pr_width}]
 set height 30.0
 set top_y [expr {$height - $pr_height}]
 set pr_x [expr {$amp_width + $sf_height}]
+set rs_width 16.65
+set rs_x [expr {$width - $rs_width}]
 
 place change_amp Xamp 0 0
 place comparator_on Xon 0 0
 place comparator_off Xoff 0 0
 place source_follower Xsf $amp_width $top_y $sf_height
 place photoreceptor Xpr $pr_x $top_y
+place reset_switch Xrs $rs_x 0
 
-# one thick-oxide marker over the change detector's column, the follower and
-# the photoreceptor's left edge
+# one thick-oxide marker over the whole core below the top row's upper edge
 # The three leaves end theirs 0.005 um apart along the top, and the
 # follower's and the photoreceptor's would start within 0.86 um of theirs.
 # Magic keeps only the first rectangle of a hint here, so one rectangle
 # covers them all.
-hints_thkox [list 0 0 [expr {$pr_x + 0.8}] $amp_height]
+hints_thkox [list 0 0 $width $amp_height]
 
 # vdd
 # The follower's rail meets the change detector's top rail at the shared
@@ -113,13 +115,26 @@ foreach layer {m1 m2} {
     rect $layer $amp_width [expr {$height - 0.6}] $pr_x $height
 }
 
-# vss strap along the right edge, from the change detector's rail to the
-# photoreceptor's
-set strap_x [expr {$width - 0.28}]
-foreach layer {m1 m2} {
-    rect $layer $amp_width 0 $width 0.6
-    rect $layer $strap_x 0 $width [expr {$top_y + 0.5}]
+# vdd of the reset switch, up on Metal4 to the photoreceptor's rail
+# Metal4 is free over the right column, and there it crosses the port tracks.
+proc stack {x y} {
+    via via2 $x $y 0
+    via via3 $x $y
 }
+lassign [at Xrs 12.5 8.53] x1 y1
+stack $x1 $y1
+path m4 0.3 $x1 $y1 $x1 [expr {$height - 0.3}]
+stack $x1 [expr {$height - 0.3}]
+
+# vss
+# The reset switch's Metal1 rail meets the change detector's through a short
+# bridge, and a Metal4 strap at the right edge joins it to the photoreceptor's.
+rect m1 $amp_width 0 $rs_x 0.6
+set strap_x [expr {$width - 0.34}]
+stack $strap_x 0.3
+path m4 0.3 $strap_x 0.3 $strap_x [expr {$top_y + 0.25}]
+via via2 $strap_x [expr {$top_y + 0.25}]
+via via3 $strap_x [expr {$top_y + 0.25}]
 
 # vpr
 lassign [at Xsf 1.78 3.765] x1 y1
@@ -128,17 +143,34 @@ via via2 $x1 $y1
 via via2 $x2 $y2
 path m3 0.3 $x1 $y1 $x2 $y1 $x2 $y2
 
-# vsf, from the follower down to the change amplifier's tap at its right edge
+# vsf, from the follower down to the change amplifier's tap at its right edge,
+# left of vpr's landing
 lassign [at Xsf 3.38 1.89] x1 y1
 via via2 $x1 $y1
-path m3 0.3 $x1 $y1 $x1 17.48 12.41 17.48
+path m3 0.3 $x1 $y1 13.1 $y1 13.1 17.48 12.41 17.48
 
 # vdiff onto the OFF comparator's gate contact, under the amplifier's track
 via via2 8.5 10.92 0
 
-# hold, one track across both comparators
-path m3 0.3 3.6 13.35 [expr {$amp_width + 1.5}] 13.35
+# hold, one track across both comparators to the right edge, with a drop
+# onto the reset switch's pad
+path m3 0.3 3.6 13.35 [expr {$width - 0.15}] 13.35
 path m3 0.4 7.6 12.85 7.6 13.35
+lassign [at Xrs 3.105 8.73] x2 y2
+path m3 0.3 $x2 13.35 $x2 $y2
+via via2 $x2 $y2 0
+
+# the reset switch's other pads on its top edge up to tracks to the right edge
+foreach {name x_pad y_track} {ack 6.39 12.0 req_on 8.46 11.2 req_off 14.97 10.4} {
+    lassign [at Xrs $x_pad 8.73] x2 y2
+    via via2 $x2 $y2 0
+    path m3 0.3 $x2 $y2 $x2 $y_track [expr {$width - 0.15}] $y_track
+    set pad($name) [list [expr {$width - 0.6}] [expr {$y_track - 0.15}] $width [expr {$y_track + 0.15}]]
+}
+set pad(hold) [list [expr {$width - 0.6}] 13.2 $width 13.5]
+lassign [at Xrs 16.35 2.23] x2 y2
+via via2 $x2 $y2 0
+set pad(vb_refr) [list [expr {$width - 0.6}] [expr {$y2 - 0.3}] $width [expr {$y2 + 0.3}]]
 
 # on and off_b out to the reset switch's column
 # on steps under off_b's riser on Metal2, where nothing else runs.
@@ -150,11 +182,28 @@ via via2 11.9 $y_on
 path m3 0.3 11.9 $y_on [expr {$amp_width + 1.5}] $y_on
 path m3 0.3 11.3 15.75 [expr {$amp_width + 1.5}] 15.75
 
-# vdiff and rst wires of the pixel itself, labelled for the benches' probes
+# vdiff and rst, labelled for the benches' probes
+# vdiff goes round rst's riser to the reset switch's pad below it.
+lassign [at Xrs 0.3 5.10] x_rst y_rst
+lassign [at Xrs 0.3 2.36] x_vd y_vd
+path m3 0.3 12.41 9.45 $x_rst 9.45 $x_rst $y_rst
+via via2 $x_rst $y_rst 0
+set x_vdr [expr {$x_rst + 0.7}]
+path m3 0.3 12.41 10.92 $x_vdr 10.92 $x_vdr $y_vd $x_vd $y_vd
+via via2 $x_vd $y_vd 0
 foreach {name y} {vdiff 10.92 rst 9.45} {
-    path m3 0.3 12.41 $y [expr {$amp_width + 1.5}] $y
-    box values [expr {$amp_width + 0.5}]um [expr {$y - 0.15}]um [expr {$amp_width + 1.0}]um [expr {$y + 0.15}]um
+    box values [expr {$amp_width + 0.2}]um [expr {$y - 0.15}]um [expr {$amp_width + 0.4}]um [expr {$y + 0.15}]um
     label $name c m3
+}
+
+# on and off_b along the reset switch's top, then down on Metal4 to its pads
+# on its bottom edge
+foreach {name y x_pad} {on 16.6 10.245 off_b 15.75 14.095} {
+    lassign [at Xrs $x_pad 0.3] x2 y2
+    path m3 0.3 [expr {$amp_width + 1.5}] $y $x2 $y
+    via via3 $x2 $y
+    path m4 0.3 $x2 $y $x2 $y2
+    stack $x2 $y2
 }
 
 # ports
@@ -190,6 +239,11 @@ foreach {name x y x_track y_turn} {vb_diff 7.64 17.66 5.65 17.66 vb_on 4.34 17.6
     via via2 $x $y 0
     path m3 0.3 $x $y $x $y_turn $x_track $y_turn $x_track [expr {$height - 0.15}]
     port_pad m3 $name [expr {$x_track - 0.15}] [expr {$height - 0.6}] [expr {$x_track + 0.15}] $height
+}
+
+# reset switch ports at the right edge
+foreach name {vb_refr hold ack req_on req_off} {
+    port_pad m3 $name {*}$pad($name)
 }
 
 select top cell
