@@ -4,7 +4,7 @@ The pixel core is drawn by `layout/pixel.tcl`. It reads the leaf blocks from `$L
 
 ## Floorplan
 
-The change detector fills the left column, 12.84 × 28.4 um. The change amplifier and both comparators are placed on one origin, and the comparators are drawn into the amplifier's footprint, under its MIM array and Metal4 shield, on Metal1 to Metal3 only. The three input NMOS and the three PMOS loads therefore share the shield and one orientation (see the note on the comparator layouts for the cover over each gate). The follower, turned by 90 degrees, and the photoreceptor share the top of the right column. The reset switch takes the right column below them, 17.0 × 18.85 um, which is left empty until its layout is merged.
+The change detector fills the left column, 12.84 × 28.4 um. The change amplifier and both comparators are placed on one origin, and the comparators are drawn into the amplifier's footprint, under its MIM array and Metal4 shield, on Metal1 to Metal3 only. The three input NMOS and the three PMOS loads therefore share the shield and one orientation (see the note on the comparator layouts for the cover over each gate). The follower, turned by 90 degrees, and the photoreceptor share the top of the right column. The reset switch, 16.65 × 9.03 um, sits in the right column's lower right corner, and the space between it and the top row carries the port tracks.
 
 | Block | Instance | Lower-left corner (um) | Orientation | Size (um) |
 |---|---|---|---|---|
@@ -13,26 +13,27 @@ The change detector fills the left column, 12.84 × 28.4 um. The change amplifie
 | comparator_off | Xoff | (0, 0) | as drawn | right part of the same footprint |
 | source_follower | Xsf | (12.84, 18.85) | 90 degrees counterclockwise | 4.9 × 9.76 |
 | photoreceptor | Xpr | (17.74, 18.85) | as drawn | 12.1 × 11.15 |
-| reset_switch | Xrs | right column, below y = 18.85 | not yet placed | |
+| reset_switch | Xrs | (13.19, 0) | as drawn | 16.65 × 9.03 |
 
-The three change detector leaves end their thick-oxide markers 0.005 um apart along the top, and the follower's and the photoreceptor's markers would start within 0.86 um of theirs (TGO.e). The pixel therefore carries one marker of its own over x = 0 to 18.54 um and y = 0 to 28.4 um, which merges them all.
+The three change detector leaves end their thick-oxide markers 0.005 um apart along the top, and the follower's, the photoreceptor's and the reset switch's markers would start within 0.86 um of theirs (TGO.e). The pixel therefore carries one marker of its own over the whole core from y = 0 to 28.4 um, which merges them all. Magic kept only the first rectangle of a two-rectangle hint on the pixel, so the marker is one rectangle.
 
 ## Supplies and wiring
 
-The three leaves' rails and substrate ties join by abutment at x = 4.77 and 8.07 um (vss) and 5.9 and 7.0 um (vdd). A vss rail continues along the bottom of the right column and up its right edge to the photoreceptor. The follower's vdd rail meets the change detector's top rail at the shared edge, and a rail over the follower joins it to the photoreceptor's.
+The three leaves' rails and substrate ties join by abutment at x = 4.77 and 8.07 um (vss) and 5.9 and 7.0 um (vdd). A Metal1 bridge joins the change detector's vss rail to the reset switch's, and a Metal4 strap at x = 29.5 um takes vss up to the photoreceptor's rail. The reset switch's vdd rail reaches the photoreceptor's over a Metal4 strap at x = 25.69 um. Metal4 is free over the right column, so both straps cross the port tracks there. The follower's vdd rail meets the change detector's top rail at the shared edge, and a rail over the follower joins it to the photoreceptor's.
 
 | Net | Route |
 |---|---|
 | vpr | Metal3 from the follower's pad to the photoreceptor's |
-| vsf | Metal3 from the follower's pad down to the change amplifier's tap at (12.21, 17.48) |
-| vdiff | Via2 from the change amplifier's track at y = 10.92 um onto the OFF comparator's port, and a labelled Metal3 stub to x = 14.34 um |
-| rst | labelled Metal3 stub from the change amplifier's port at y = 9.45 um to x = 14.34 um |
-| hold | Metal3 at y = 13.35 um from the ON comparator's port across the OFF comparator's to x = 14.34 um |
-| on | Metal3 at y = 16.6 um from the ON comparator's output, stepping under the OFF comparator's output riser on Metal2 at x = 10.7 to 11.9 um |
-| off_b | Metal3 at y = 15.75 um from the OFF comparator's output |
+| vsf | Metal3 from the follower's pad left to x = 13.1 um, clear of vpr's landing, and down to the change amplifier's tap at (12.21, 17.48) |
+| vdiff | Via2 from the change amplifier's track at y = 10.92 um onto the OFF comparator's port, on along y = 10.92 um and down at x = 14.19 um, round rst's riser, to the reset switch's pad at (13.49, 2.36) |
+| rst | Metal3 from the change amplifier's port at y = 9.45 um and down at x = 13.49 um to the reset switch's pad at (13.49, 5.10) |
+| hold | Metal3 at y = 13.35 um from the ON comparator's port across the OFF comparator's to the right edge, with a drop onto the reset switch's pad |
+| on | Metal3 at y = 16.6 um from the ON comparator's output, stepping under the OFF comparator's output riser on Metal2 at x = 10.7 to 11.9 um, then down on Metal4 at x = 23.435 um to the reset switch's pad |
+| off_b | Metal3 at y = 15.75 um from the OFF comparator's output, then down on Metal4 at x = 27.285 um to the reset switch's pad |
+| ack, req_on, req_off | Metal3 up from the reset switch's top pads to tracks at y = 12.0, 11.2 and 10.4 um and on to the right edge |
 | vb_diff, vb_on, vb_off | Metal3 from the loads' gate contacts over to three tracks at x = 5.65, 5.1 and 6.2 um, and up them to pads on the top edge |
 
-The vdiff, rst, hold, on and off_b stubs end in the reset switch's column, where they will be joined to its pads.
+The pixel's own vdiff and rst wires carry labels at x = 13.14 um for the benches' probes.
 
 ## Ports
 
@@ -44,11 +45,23 @@ The vdiff, rst, hold, on and off_b stubs end in the reset switch's column, where
 | vb_diff | Metal3 | (5.65, 29.70) | top |
 | vb_on | Metal3 | (5.10, 29.70) | top |
 | vb_off | Metal3 | (6.20, 29.70) | top |
-| vb_refr, hold, ack, req_on, req_off | | from the reset switch | right |
+| vb_refr | Metal3 | (29.54, 2.23) | right |
+| hold | Metal3 | (29.54, 13.35) | right |
+| ack | Metal3 | (29.54, 12.00) | right |
+| req_on | Metal3 | (29.54, 11.20) | right |
+| req_off | Metal3 | (29.54, 10.40) | right |
 
 ## Results
 
-The pixel as drawn now, without the reset switch, passes the kit's DRC with no violation (`signoff run` on a one-cell copy of the configuration, `--only drc`). LVS of the pixel fails until the reset switch is placed, because the schematic's Xrs has no layout. The change amplifier and both comparators pass DRC and LVS on their own (see their notes).
+The pixel and the seven cells of `signoff/pixel_layout.toml` pass the kit's DRC with no violation, LVS matches all of them (74 devices and 14 ports in the pixel), and the planted MIM fault is caught by LVS of the change amplifier. The flat extraction of the pixel has 174.1 fF of wiring. The short pixel bench on that extraction meets both rows at every corner (`signoff run signoff/pixel_layout.toml`).
+
+| Corner | first_us, ratio 2 | first_us, ratio 0.5 | wrong |
+|---|---|---|---|
+| tt | 2.46 | 3.97 | 0 |
+| ss_cold | 2.42 | 3.95 | 0 |
+| ff_hot | 2.57 | 4.08 | 0 |
+
+The same run misses only the change amplifier's gain row (see the note on the change amplifier layout).
 
 ## Ties at the rail cuts
 
