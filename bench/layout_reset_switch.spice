@@ -15,9 +15,10 @@ Rhold hold_src hold 10k
 Vack_src ack_src 0 pwl(0 0 1.22u 0 1.225u {vdd} 1.8u {vdd} 1.805u 0)
 Rack ack_src ack 10k
 
-* change amplifier output at its tt reset level
-Vdiff_src vdiff_src 0 0.51
-Rdiff vdiff_src vdiff 100k
+* change amplifier output at its reset level: a copy of the amplifier NMOS
+* held as a diode at I_diff, so that the level follows the corner as in the pixel
+Idiff vdd vdiff 20n
+XMcopy vdiff vdiff 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 Xrs vdd 0 vdiff on off_b ack hold vb_refr req_on req_off rst reset_switch
 Cwire_on req_on 0 50f

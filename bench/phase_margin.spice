@@ -18,6 +18,7 @@ Rrst rst_src rst 100k
 Xamp vdd 0 vsf vdiff rst vb_diff change_amp
 Xon vdd 0 vdiff hold on vb_on comparator_on
 Xoff vdd 0 vdiff hold off_b vb_off comparator_off
+Vhold hold 0 {vdd}
 
 .control
 * voltage injection, then current injection
