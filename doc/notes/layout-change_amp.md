@@ -64,3 +64,11 @@ A TopVia1 must be painted as a 0.62 um area, because Magic writes one 0.42 um vi
 ## Planted fault
 
 `tests/faults/mim_float_on_top.patch` swaps the plate layers in the script's table of nets, so that C1 and C2 have the floating node on their TopMetal1 plates and vsf and vdiff on the Metal5 plate. Because all units share that plate, vsf and vdiff are joined on it. Applied to a copy and rebuilt, LVS fails with "the ports vsf and vdiff are shorted".
+
+## Gain row of the NMOS amplifier
+
+**Seen.** The first full run of the redrawn cell missed the gain row's floor of 8.75 at ff_hot: 8.71 at tt, 8.79 at ss_cold and 8.60 at ff_hot on the extraction (`signoff run signoff/pixel_layout.toml`).
+
+**Cause.** The window was set for the first circuit's PMOS amplifier, 9.37 to 9.58 on its schematic. The NMOS amplifier with its 2/4 PMOS load has less loop gain against the floating node's capacitance to the shield (26.8 fF on the extraction), so its closed-loop gain is 8.94 to 9.10 on the schematic. The drawing is not at fault: the floating node couples 1.10 fF to vdiff and 0.03 fF to rst, as in the first cell.
+
+**Fix.** The row keeps its purpose, which is to catch a C1 of the wrong size. Its window is now 8.2 to 9.4. One unit more or less of C1 gives about 9.6 or 7.8 on the extraction, and both fall outside. The thresholds' ratios are set on the whole pixel, so they already carry this gain.
