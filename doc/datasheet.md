@@ -23,10 +23,10 @@ The pixel core is drawn in Magic (`layout/`, 29.84 x 29.70 um, 886 um²) and pas
 | vdd | supply | 3.3 V | pixel core alone, so its current can be read apart |
 | vddp | supply | 3.3 V | level shifters' high side and the bias switch; one rail with vdd in the chip |
 | vddl | supply | 1.2 V | level shifters' input inverters |
-| vss | supply | 0 V | ground |
+| vss | supply | 0 V | ground; the photodiode's anode is the pixel's own substrate, so the photodiode returns here |
 | pd | analog | about 0.5 V | photodiode cathode |
-| ib_pr, ib_refr | bias in | current drawn out | PMOS biases (photoreceptor load, refractory recharge) |
-| ib_cas, ib_sf, ib_diff, ib_on, ib_off | bias in | current fed in | NMOS biases (cascode gate, follower, amplifier, ON and OFF comparators) |
+| ib_pr, ib_diff, ib_on, ib_off | bias in | current drawn out | PMOS biases (photoreceptor load, amplifier load, ON and OFF comparator loads), lines referred to vddp |
+| ib_cas, ib_sf, ib_refr | bias in | current fed in | NMOS biases (cascode gate, follower, refractory sink), lines referred to vss |
 | bias_en | input | vddl | biases on while high |
 | hold_n | input | vddl | change amplifier held in reset and requests blocked while low |
 | ack | input | vdd | acknowledge of either request, active high |
@@ -34,27 +34,27 @@ The pixel core is drawn in Magic (`layout/`, 29.84 x 29.70 um, 886 um²) and pas
 
 ## Bias currents
 
-The bench currents below set every figure on this page. The thresholds follow the ratios of ib_on and ib_off to ib_diff, which hold at every corner with no trim. The ratios were set on the extracted pixel (see the note on the threshold ratios).
+The bench currents below set every figure on this page. The thresholds follow the ratios of ib_on and ib_off to ib_diff, which hold at every corner with no trim. The ratios were set with the threshold bench at tt, with the release step folded in (see the note on the ratios of the change detector). The PMOS lines are made by PMOS diodes on vddp and carry a MIM unit each to vddp, so that the loads hold their currents when the rail moves.
 
 | Bias | Current | Sets |
 |---|---|---|
 | ib_pr | 50 nA | photoreceptor gain stage |
 | ib_cas | 50 nA | cascode gate, about 0.85 V at tt (scratch operating point of the bias switch, schematic) |
 | ib_sf | 20 nA | follower into C1 |
-| ib_diff | 20 nA | change amplifier |
-| ib_on | 82 nA | ON threshold, I_on/I_diff = 4.1 |
-| ib_off | 10.5 nA | OFF threshold, I_off/I_diff = 0.525 |
-| ib_refr | 4 nA | refractory time, 5.8 us at tt (5.0 to 6.6 us over tt, ss_cold and ff_hot, reset switch bench on its extraction) |
+| ib_diff | 20 nA | change amplifier, and through vdiff the switch gate's discharge |
+| ib_on | 36 nA | ON threshold, I_on against 3 I_diff in the ON input (6/2 against the amplifier's 2/2) |
+| ib_off | 35 nA | OFF threshold, I_off against I_diff/6 in the OFF input (2/12) |
+| ib_refr | 4 nA | refractory time (0.3 of it runs the refractory node down) |
 
 ## Operation
 
 **Wake-up.** The chip holds the sequencer's rst_n low until both supplies are valid. Both level shifters power up with their outputs low, so en stays low and hold, taken from the complement output of the hold_n shifter, stays high. A wake request passes the sequencer's two-flop synchroniser, bias_en rises, and hold_cycles cycles later hold_n rises. With the default count of 32 the pixel is armed 35.5 us after the wake request at every corner. A sampled low on wake returns the sequencer to reset at once.
 
-**Events.** A request is a four-phase handshake. The comparator trips, its request rises, and the array answers with ack. ack pulls the refractory node low, which closes the reset switch. vdiff returns to the reset level, the comparator falls and the request falls with it. ack must then fall. The refractory node recovers on ib_refr and reopens the switch with a slow edge about 6 us later. The slow edge is what keeps the release step of the floating node the same at every corner (-21.1 to -23.3 mV on the extraction), and it limits one pixel to about one event in 6 us. hold pulls the same node, so the release after a wake-up has the same offset as the release after an event. The OFF comparator's output, which moves slowly on its 10.5 nA sink, enters the request logic through a Schmitt trigger, so a request has one clean edge each way.
+**Events.** A request is a four-phase handshake. The comparator trips, its request rises, and the array answers with ack. ack sets the refractory node, drops the request gates' enable, which takes the request down, and drives rst high, which closes the NMOS reset switch. vdiff returns to the reset level and the comparator recovers. ack must then fall. The refractory node runs down on 0.3 of ib_refr, the enable snaps high about 1 us later, and rst runs down on a copy of I_diff taken from vdiff, so the switch opens with the same edge rate over I_diff at every corner and every ib_refr. The release step of vdiff is then about +25 to +32 mV toward OFF, folded into the ratios, and it moves by less than 1 mV when ib_refr is halved or doubled. A pixel takes at most one event in about 5 us. hold sets the same node, so the release after a wake-up has the same step as the release after an event, and it holds both comparators' second stages, so that they rest high with nothing mid-rail in power-down.
 
 **Acknowledge rule.** A request may fall before its ack arrives. This happens when hold rises (a power-down) or when the light turns back just past the threshold. The array's acknowledge must therefore return low whenever both requests are low, not only on a falling edge of the request it answered. An ack left high keeps the reset switch closed and the pixel blind. The benches' acknowledge rises 200 ns after either request and falls as soon as both are low.
 
-**Supply.** The change amplifier's floating node follows vdd while vsf is referred to ground, so a move of the 3.3 V rail between two events reaches the comparators multiplied by about 8.7. The pixel's rail must stay within 3 mV of its level at the last event. A drop of 4 mV (ss_cold) or 5 mV (tt), or a rise of 6 mV, raises a request, whether it comes as a 1 us step or a 1 ms ramp (supply bench below).
+**Supply.** The whole signal path is referred to vss, and the PMOS loads' bias lines follow vddp, so the stored level moves with neither rail. A 50 mV step of vdd and vddp, 50 mV peak to peak of 100 kHz ripple on them, and a 20 mV step of the IP's vss against the chip's ground raise no request at any corner (supply bench below). The smallest moves that do are under Review runs.
 
 ## Sequencer
 
