@@ -18,8 +18,8 @@ XC1j vsf float cap_cmim w=2.6u l=2.6u
 XC2 vdiff float cap_cmim w=2.6u l=2.6u
 
 * inverting amplifier, referred to vss
-* the comparator inputs copy this device at the same L
-XMamp vdiff float vss vss sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* the same size as the ON comparator's input, three fingers of 2/2, for matching
+XMamp vdiff float vss vss sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * load, the same size as its bias diode and the comparator loads
 XMload vdiff vb_diff vdd vdd sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

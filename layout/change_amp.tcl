@@ -160,14 +160,19 @@ foreach c {0 2} {
 # transistors
 # Amplifier and load turned in the middle column, in line with the
 # comparators' inputs and loads; the switch above the amplifier.
+# The amplifier is drawn as the ON comparator's input, three fingers of 2/2
+# at the same height, with its gate contacts on the right only and no vias on
+# them, so the floating node stays on Metal1 and off the left side.
 set x $col_amp
-set y_amp 5.12
+set y_amp [expr {$nmos_bottom + 3.72}]
 set y_l $load_y
 set small {nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.25}
-device Mamp sg13_hv_nmos $x $y_amp 1 w 2 l 2 nf 1 m 1 guard 0 botc 0 viagate 0
+device Mamp sg13_hv_nmos $x $y_amp 1 w 2 l 2 nf 3 m 1 guard 0 botc 0 viagate 0
+# its strips from the bottom: source, drain, source, drain
+set strips [list [expr {$y_amp - 3.57}] [expr {$y_amp - 1.19}] [expr {$y_amp + 1.19}] [expr {$y_amp + 3.57}]]
 device Mload sg13_hv_pmos $x $y_l 1 w 2 l 4 nf 1 m 1 guard 0 botc 0
 set x_rst 6.9
-set y_rst 8.3
+set y_rst 9.35
 device Mrst sg13_hv_nmos $x_rst $y_rst 0 w 0.3 l 0.45 {*}$small botc 0
 
 # supplies and ties
@@ -177,10 +182,14 @@ rect nwell 5.0 $well_bottom 7.9 $height
 tap n 6.0 [expr {$ntap_y - 0.15}] 6.9 [expr {$ntap_y + 0.15}]
 rect m1 6.0 [expr {$ntap_y - 0.2}] 6.9 $height
 
-# vss: amplifier source to the rail
+# vss: amplifier's lower source to the rail, its upper source over Metal3
 foreach dx {-0.55 0.55} {
-    rect m1 [expr {$x + $dx - 0.15}] 0.5 [expr {$x + $dx + 0.15}] [expr {$y_amp - 1.19}]
+    rect m1 [expr {$x + $dx - 0.15}] 0.5 [expr {$x + $dx + 0.15}] [lindex $strips 0]
 }
+foreach y [list [lindex $strips 0] [lindex $strips 2]] {
+    via via2 [expr {$x + 0.63}] $y 0.1 0.1
+}
+path m3 0.3 [expr {$x + 0.63}] [lindex $strips 0] [expr {$x + 0.63}] [lindex $strips 2]
 
 # vdd: load source over Metal3 to the rail
 set x_vdd 7.05
@@ -200,19 +209,30 @@ foreach xt {5.3 7.6} {
     via via3 $xt 0.3
 }
 
-# floating node: amplifier gate contact up to the switch's right end and the
-# stack to the plate, which comes down through the shield below the switch
-set float_x 7.4
-set float_y 7.2
-rect m1 [expr {$x + 1.115}] [expr {$y_amp + 0.9}] [expr {$x + 1.325}] [expr {$y_rst + 0.105}]
+# floating node: the three gate contacts on the right, joined on Metal1 as
+# in the ON comparator, and the bar on up to the switch's right end; the
+# stack to the plate sits on the bar between the two upper strips and comes
+# down through the shield there. Its Metal1 and Metal2 pads are narrow, to
+# keep clear of the strips and of the OFF comparator's vss riser.
+set float_x 7.5
+set float_y [expr {$y_amp + 2.38}]
+rect m1 [expr {$x + 1.115}] [expr {$y_amp - 3.32}] [expr {$x + 1.325}] [expr {$y_rst + 0.105}]
 rect m1 [expr {$x_rst + 0.265}] [expr {$y_rst - 0.105}] [expr {$x + 1.325}] [expr {$y_rst + 0.105}]
 clear m4 [expr {$float_x - 0.6}] [expr {$float_y - 0.6}] [expr {$float_x + 0.6}] [expr {$float_y + 0.6}]
-foreach type {via1 via2 via3 via4} {via $type $float_x $float_y}
+via via1 $float_x $float_y 0.15 0.27
+foreach type {via2 via3 via4} {via $type $float_x $float_y}
 
-# vdiff: amplifier drain to the switch's left end, to the ON comparator's
-# gate bar on Metal1, up on Metal2 to the load, and over Metal3 to C2's tap
-set y_d [expr {$y_amp + 1.19}]
-rect m1 [expr {$x_rst - 0.565}] $y_d [expr {$x_rst - 0.265}] [expr {$y_rst + 0.105}]
+# vdiff: amplifier drains joined over Metal3 as in the ON comparator, the
+# upper drain up to the switch's left end, the lower drain to the ON
+# comparator's gate bar on Metal1, up on Metal2 to the load, and over Metal3
+# to C2's tap
+set x_d [expr {$x - 0.62}]
+foreach y [list [lindex $strips 1] [lindex $strips 3]] {
+    via via2 $x_d $y 0.1 0.1
+}
+path m3 0.3 $x_d [lindex $strips 1] $x_d [lindex $strips 3]
+set y_d [lindex $strips 1]
+rect m1 [expr {$x_rst - 0.565}] [lindex $strips 3] [expr {$x_rst - 0.265}] [expr {$y_rst + 0.105}]
 rect m1 4.235 [expr {$y_d - 0.15}] [expr {$x - 0.85}] [expr {$y_d + 0.15}]
 set x_vd 4.85
 via via1 $x_vd $y_d 0.15 0.15
@@ -223,13 +243,15 @@ via via2 $x_vd $vdiff_y 0.1 0.2
 path m3 0.3 $x_vd $vdiff_y [expr {$width - 0.63}] $vdiff_y
 
 # rst: the switch's gate contact faces up, away from the floating node, and
-# rst leaves to the right on Metal3 well above the stack
+# rst goes straight up to Metal3, right past the floating node's bar, and
+# down to its track to the right edge
 set y_rw 9.45
+set y_rg [expr {$y_rst + 0.45}]
+set x_rj 8.4
 rect m1 [expr {$x_rst - 0.215}] [expr {$y_rst + 0.295}] [expr {$x_rst + 0.215}] [expr {$y_rst + 0.6}]
-via via1 $x_rst [expr {$y_rst + 0.45}] 0.2 0.15
-path m2 0.2 $x_rst [expr {$y_rst + 0.45}] $x_rst $y_rw
-via via2 $x_rst $y_rw 0.2 0.2
-path m3 0.3 $x_rst $y_rw [expr {$width - 0.15}] $y_rw
+via via1 $x_rst $y_rg 0.24 0.15
+via via2 $x_rst $y_rg 0.24 0.15
+path m3 0.3 $x_rst $y_rg $x_rj $y_rg $x_rj $y_rw [expr {$width - 0.15}] $y_rw
 
 # ports in the subcircuit's order
 pin vdd 1 m2 [lindex $vdd_cut 0] [expr {$height - 0.6}] [lindex $vdd_cut 1] $height
