@@ -4,7 +4,7 @@ The change amplifier is drawn by `layout/change_amp.tcl` as a 3 × 5 array of 2.
 
 A Metal4 shield tied to vss covers the array from x = 1.24 to 11.6 um. Its only opening is for the floating node's via stack. The two plate taps sit beyond the shield's right edge and come down to Metal3.
 
-The amplifier NMOS and its PMOS load are turned and sit in the middle column at x = 6.42 um, in line with the comparators' inputs and loads. The reset switch sits above the amplifier at (6.9, 8.3). The floating node leaves the plate only through the stack at (7.4, 7.2) and reaches the amplifier's gate contact and the switch's right end on Metal1. The switch's gate contact faces up, away from that wiring, and rst leaves it on Metal2 and runs to the right edge on Metal3 at y = 9.45 um, 2 um above the stack. vdiff runs on Metal1 from the amplifier's drain to the switch and to the ON comparator's gate bar, on Metal2 up the column at x = 4.85 um to the load, and on Metal3 at y = 10.92 um to C2's tap.
+The amplifier NMOS and its PMOS load are turned and sit in the middle column at x = 6.42 um, in line with the comparators' inputs and loads. The amplifier is drawn as the ON comparator's input: three fingers of 2/2 at the same height, gates across the column, strips from the bottom source, drain, source, drain. The lower source goes to the rail on Metal1 and the upper one joins it over Metal3 at x = 7.05 um. The two drains are joined over Metal3 at x = 5.8 um. The three gate contacts are on the right and joined by a Metal1 bar, as in the ON comparator. Unlike it, the amplifier has no gate contacts on the left and no vias on its gate contacts, so the floating node stays on Metal1 and clear of vdiff's riser on the left. The reset switch sits above the amplifier at (6.9, 9.35). The floating node leaves the plate only through the stack at (7.5, 7.5), which sits on the gate bar between the two upper strips, and the bar runs on up to the switch's right end. The switch's gate contact faces up, away from that wiring. rst goes straight up from it to Metal3 at y = 9.8 um, runs right past the floating node's bar to x = 8.4 um, and steps down to its track to the right edge at y = 9.45 um. vdiff runs on Metal1 from the amplifier's upper drain to the switch and from its lower drain to the ON comparator's gate bar, on Metal2 up the column at x = 4.85 um to the load, and on Metal3 at y = 10.92 um to C2's tap.
 
 | Port | Layer | Place (um) |
 |---|---|---|
@@ -17,9 +17,9 @@ The amplifier NMOS and its PMOS load are turned and sit in the middle column at 
 
 | Device | Size | Centre (um) |
 |---|---|---|
-| Mamp | NMOS 2/2, turned | (6.42, 5.12) |
+| Mamp | NMOS 6/2, three fingers of 2/2, turned | (6.42, 5.12) |
 | Mload | PMOS 2/4, turned | (6.42, 17.66) |
-| Mrst | NMOS 0.3/0.45 | (6.90, 8.30) |
+| Mrst | NMOS 0.3/0.45 | (6.90, 9.35) |
 
 ## Short bench and results
 
@@ -27,9 +27,11 @@ The amplifier NMOS and its PMOS load are turned and sit in the middle column at 
 
 | Corner | Schematic | Extraction |
 |---|---|---|
-| tt | 9.03 | 8.71 |
-| ss_cold | 9.10 | 8.79 |
-| ff_hot | 8.94 | 8.60 |
+| tt | 7.99 | 7.91 |
+| ss_cold | 8.15 | 8.06 |
+| ff_hot | 7.80 | 7.72 |
+
+These are for the 6/2 amplifier. With the 2/2 amplifier they were 9.03, 9.10 and 8.94 on the schematic and 8.71, 8.79 and 8.60 on the extraction. The wider amplifier lowers the gain on the schematic too, so the row's window of 8.2 to 9.4 is now missed at every corner; see "Amplifier widened to 6/2" below. The extraction has 23.2 fF from the floating node to vss, 3.67 fF to vsf, 1.52 fF to vdiff and 0.04 fF to rst.
 
 The extraction misses the row's floor of 8.75 at tt and ff_hot. The NMOS amplifier gives 8.94 to 9.10 on the schematic, against 9.37 to 9.58 for the PMOS one, so the row's window, which was set for the PMOS amplifier and the ratios trimmed for it, now leaves no room for the 0.3 that the extraction takes off. The extraction has 21.5 fF from the floating node to vss, mostly the shield, 3.67 fF to vsf, 1.10 fF to vdiff and 0.03 fF to rst, close to the old block's figures. The row is kept as it was; the threshold ratios have to be trimmed again on this amplifier before its window can be set anew.
 
@@ -72,3 +74,12 @@ A TopVia1 must be painted as a 0.62 um area, because Magic writes one 0.42 um vi
 **Cause.** The window was set for the first circuit's PMOS amplifier, 9.37 to 9.58 on its schematic. The NMOS amplifier with its 2/4 PMOS load has less loop gain against the floating node's capacitance to the shield (26.8 fF on the extraction), so its closed-loop gain is 8.94 to 9.10 on the schematic. The drawing is not at fault: the floating node couples 1.10 fF to vdiff and 0.03 fF to rst, as in the first cell.
 
 **Fix.** The row keeps its purpose, which is to catch a C1 of the wrong size. Its window is now 8.2 to 9.4. One unit more or less of C1 gives about 9.6 or 7.8 on the extraction, and both fall outside. The thresholds' ratios are set on the whole pixel, so they already carry this gain.
+
+## Amplifier widened to 6/2
+
+**Seen.** With the amplifier at 6/2, the same size as the ON comparator's input, DRC, LVS and the planted fault pass, but `signoff run signoff/pixel_layout.toml` fails: the gain row gives 7.91, 8.06 and 7.72 at tt, ss_cold and ff_hot on the extraction, and the short pixel bench gives no value in four of its six runs. At ratio 0.5 no OFF request follows the step at any corner, at ratio 2 the pixel raises 26 requests at ss_cold and 46 at ff_hot, and at tt ratio 2 ngspice stops with "Timestep too small".
+
+**Cause.** Not the drawing: the schematic gives 7.99, 8.15 and 7.80, and the extraction takes only about 0.1 off it. Most likely the wider amplifier adds gate capacitance on the floating node, and its gate-drain overlap from the floating node to vdiff adds to C2. It also sits at a lower gate voltage for the same I_diff, so the reset level of vdiff falls, while the ON comparator's input, now the same size, no longer carries three times I_diff at that level. The thresholds' ratios and the gain window were set for the 2/2 amplifier.
+
+**Open.** The comparators' sizes or the thresholds' ratios, and then the gain row's window, have to be set again for the 6/2 amplifier. The row is kept as it was.
+

@@ -63,6 +63,8 @@ The pixel and the seven cells of `signoff/pixel_layout.toml` pass the kit's DRC 
 
 The same run misses only the change amplifier's gain row (see the note on the change amplifier layout).
 
+With the change amplifier's NMOS widened to 6/2, the pixel's blocks and wiring keep their places and DRC and LVS still pass, but the short pixel bench gives no value in four of its six runs and the table above is from the 2/2 amplifier (see "Amplifier widened to 6/2" in the note on the change amplifier layout).
+
 ## Ties at the rail cuts
 
 **Seen.** DRC reported Act.b at x = 4.72 and 8.07 um on the vss rail.
