@@ -69,17 +69,8 @@ A TopVia1 must be painted as a 0.62 um area, because Magic writes one 0.42 um vi
 
 ## Gain row of the NMOS amplifier
 
-**Seen.** The first full run of the redrawn cell missed the gain row's floor of 8.75 at ff_hot: 8.71 at tt, 8.79 at ss_cold and 8.60 at ff_hot on the extraction (`signoff run signoff/pixel_layout.toml`).
+**Seen.** The first full run of the redrawn cell, with a 2/2 amplifier NMOS at 20 nA, missed the gain row's floor of 8.75 at ff_hot: 8.71 at tt, 8.79 at ss_cold and 8.60 at ff_hot on the extraction (`signoff run signoff/pixel_layout.toml`). With the amplifier NMOS at 6/2 and 60 nA (see the note on the ratios of the change detector) the gain fell again, to 7.68 to 8.01 on the extraction and 7.77 to 8.12 on the schematic.
 
-**Cause.** The window was set for the first circuit's PMOS amplifier, 9.37 to 9.58 on its schematic. The NMOS amplifier with its 2/4 PMOS load has less loop gain against the floating node's capacitance to the shield (26.8 fF on the extraction), so its closed-loop gain is 8.94 to 9.10 on the schematic. The drawing is not at fault: the floating node couples 1.10 fF to vdiff and 0.03 fF to rst, as in the first cell.
+**Cause.** The window was set for the first circuit's PMOS amplifier, 9.37 to 9.58 on its schematic. The NMOS amplifier has less loop gain against the floating node's capacitance to the shield (23 to 27 fF on the extraction), and the 6/2 device's gate-drain overlap, about 2.5 fF, sits beside C2 and lowers C1/C2 itself. The drawing is not at fault: the floating node couples 1.5 fF to vdiff and 0.04 fF to rst.
 
-**Fix.** The row keeps its purpose, which is to catch a C1 of the wrong size. Its window is now 8.2 to 9.4. One unit more or less of C1 gives about 9.6 or 7.8 on the extraction, and both fall outside. The thresholds' ratios are set on the whole pixel, so they already carry this gain.
-
-## Amplifier widened to 6/2
-
-**Seen.** With the amplifier at 6/2, the same size as the ON comparator's input, DRC, LVS and the planted fault pass, but `signoff run signoff/pixel_layout.toml` fails: the gain row gives 7.91, 8.06 and 7.72 at tt, ss_cold and ff_hot on the extraction, and the short pixel bench gives no value in four of its six runs. At ratio 0.5 no OFF request follows the step at any corner, at ratio 2 the pixel raises 26 requests at ss_cold and 46 at ff_hot, and at tt ratio 2 ngspice stops with "Timestep too small".
-
-**Cause.** Not the drawing: the schematic gives 7.99, 8.15 and 7.80, and the extraction takes only about 0.1 off it. Most likely the wider amplifier adds gate capacitance on the floating node, and its gate-drain overlap from the floating node to vdiff adds to C2. It also sits at a lower gate voltage for the same I_diff, so the reset level of vdiff falls, while the ON comparator's input, now the same size, no longer carries three times I_diff at that level. The thresholds' ratios and the gain window were set for the 2/2 amplifier.
-
-**Open.** The comparators' sizes or the thresholds' ratios, and then the gain row's window, have to be set again for the 6/2 amplifier. The row is kept as it was.
-
+**Fix.** The row keeps its purpose, which is to catch a C1 of the wrong size. Its window is now 7.3 to 8.35. One unit more or less of C1 gives about 8.45 or 7.2 at the nearest corner, and both fall outside. The thresholds' ratios are set on the whole pixel, so they already carry this gain.
