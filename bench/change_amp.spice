@@ -26,7 +26,9 @@ XCw_vsf vsf 0 cparasitic c=1f
 XCw_vdiff vdiff 0 cparasitic c=1.5f
 
 .control
-tran 20n 80u
+* Steps of at most 10 ns: at ff_hot the release enable's snap stopped the
+* extracted blocks with "timestep too small" at longer steps.
+tran 20n 80u 0 10n
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(vdiff)

@@ -27,13 +27,11 @@ The amplifier NMOS and its PMOS load are turned and sit in the middle column at 
 
 | Corner | Schematic | Extraction |
 |---|---|---|
-| tt | 7.99 | 7.91 |
-| ss_cold | 8.15 | 8.06 |
-| ff_hot | 7.80 | 7.72 |
+| tt | 7.96 | 7.86 |
+| ss_cold | 8.12 | 8.01 |
+| ff_hot | 7.77 | 7.68 |
 
-These are for the 6/2 amplifier. With the 2/2 amplifier they were 9.03, 9.10 and 8.94 on the schematic and 8.71, 8.79 and 8.60 on the extraction. The wider amplifier lowers the gain on the schematic too, so the row's window of 8.2 to 9.4 is now missed at every corner; see "Amplifier widened to 6/2" below. The extraction has 23.2 fF from the floating node to vss, 3.67 fF to vsf, 1.52 fF to vdiff and 0.04 fF to rst.
-
-The extraction misses the row's floor of 8.75 at tt and ff_hot. The NMOS amplifier gives 8.94 to 9.10 on the schematic, against 9.37 to 9.58 for the PMOS one, so the row's window, which was set for the PMOS amplifier and the ratios trimmed for it, now leaves no room for the 0.3 that the extraction takes off. The extraction has 21.5 fF from the floating node to vss, mostly the shield, 3.67 fF to vsf, 1.10 fF to vdiff and 0.03 fF to rst, close to the old block's figures. The row is kept as it was; the threshold ratios have to be trimmed again on this amplifier before its window can be set anew.
+These are for the 6/2 amplifier at 60 nA. The extraction has 23.2 fF from the floating node to vss, 3.67 fF to vsf, 1.52 fF to vdiff and 0.04 fF to rst. The row's window and how it came to be are in the last section.
 
 ## Corner dummies on the floating node
 
