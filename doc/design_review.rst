@@ -96,7 +96,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - The first circuit's floating node sat at vdd less the amplifier PMOS's Vsg while vsf was referred to vss, so a rail move reached the comparators about 11 times. A 4 to 5 mV rail drop raised ON, 50 mV of 100 kHz ripple gave 17 to 24 requests in 235 us, and a 5 mV step of the IP's vss raised a request.
      - degrades function in a chip
      - NMOS-input amplifier and comparators referred to vss, PMOS loads on bias lines made by PMOS diodes on vddp with their capacitance to vddp.
-     - supply bench at every corner: 50 mV steps of vdd and vddp up and down, 50 mV peak to peak of 100 kHz ripple, 20 mV steps of the IP's vss, requests held at 0 by the supply_requests row. ``make review-supply`` finds the smallest rail step, 1 ms ramp and vss step that raise a request.
+     - supply bench at every corner: 50 mV steps of vdd and vddp up and down, 50 mV peak to peak of 100 kHz ripple, 20 mV steps of the IP's vss, requests held at 0 by the supply_requests row. ``make review-supply`` finds the smallest rail step, 1 ms ramp and vss step that raise a request. The planted fault that ties the Metal4 shield under C1 and C2 to vdd is caught by the supply row.
    * - DR-16
      - The first circuit's dummy inverter read the slow rst_b edge and drew up to 38 uA for several microseconds at every release, 121 pC after each hold release against 2 pC idle, and its comparator outputs crawled through the request gates' range for tens of microseconds.
      - degrades function in a chip
@@ -111,7 +111,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - The first circuit's release step moved with ib_refr (-19.1 to -27.4 mV from 2 to 8 nA) and doubled on extraction through rst_b wiring beside the floating node. An NMOS switch whose gate edge is timed by ib_refr would add a term that moves by several millivolts when ib_refr is halved or doubled.
      - degrades margin, blocks the refractory setting
      - The switch's gate runs down on a copy of I_diff taken from vdiff at its reset level, so its edge rate over I_diff is fixed. ib_refr only times the refractory node. No swinging wire runs beside the floating node.
-     - release bench on the drawn pixel at ib_refr 2, 4 and 8 nA, the change from 4 nA within 3 mV (release_change). The planted fault that biases the discharge from vb_refr is aimed at that row.
+     - release bench on the drawn pixel at ib_refr 2, 4 and 8 nA, the change from 4 nA within 3 mV (release_change). With the amplifier at 60 nA even a discharge biased from vb_refr moves the step by only 0.02 mV, so that slip is no planted fault here.
    * - DR-19
      - The first core had the amplifier's pair under the MIM block and its shield and the comparators' inputs in the open, a fixed offset in both thresholds that no simulation shows.
      - degrades margin
