@@ -29,3 +29,9 @@ The differences grew to 0.9 to 1.3%. The Schmitt trigger trips lower on a fallin
 **Attempt 3.** A slower ramp for the bench itself: 3 ms against 9 ms (`signoff sim signoff/bhinna_pixel.toml threshold --corner tt --at tau=3e-3,9e-3`, extracted pixel, with the deck then at reltol 5e-5 and a 100 ns step) reads 21.09% and 20.61% ON, 22.52% and 21.94% OFF. The differences of 0.48% and 0.58% are about 1/sqrt(3) of those between 1 ms and 3 ms, so the law holds, and even this pair misses on OFF while it triples the threshold bench's share of CI.
 
 **Status.** Out of reach with this comparator, and listed in `signoff/pending` with its best figure, 0.94% (ON) and 1.14% (OFF) at tt between 1 ms and 3 ms. Agreement within 0.5% needs a comparator whose output leaves its rail on a smaller overdrive (a cascode against the kickback, or positive feedback), which is a new comparator design. Following the 1/sqrt law from the three ramps, the static thresholds at tt are about 20.1% ON and 21.3% OFF, so the CI figures at 1 ms read high by about 2%, still well inside 15 to 30%.
+
+## Attempt 4: the comparators of the change detector referred to vss
+
+**Fix tried.** Each comparator now has a current-starved first stage whose output is clamped, so that it swings only about 0.5 V before a second stage, limited to a copy of the bias current, trips and regenerates (the note on the comparator output stage). The ON stage carries 29 nA and the OFF stage 26 nA.
+
+**Seen.** On the extracted pixel a ramp three times slower reads 0.70% (ON) and 0.27% (OFF) lower at tt, and 0.73% and 0.31% at ss_hot (`make review-ramp`). OFF now agrees within 0.5%, ON does not. The ON input is 6/2, so its drain carries about 2.5 fF of gate-drain capacitance, and vdiff has to supply that charge as n1 swings, which adds to the first stage's charge. A cascode at the ON input's drain, or a smaller n1 swing before the second stage trips, is what is left to try.
