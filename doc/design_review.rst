@@ -116,7 +116,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - The first core had the amplifier's pair under the MIM block and its shield and the comparators' inputs in the open, a fixed offset in both thresholds that no simulation shows.
      - degrades margin
      - The six threshold devices share one cover, all under the capacitor block and its shield.
-     - the pixel's layout note gives the cover over each of the six gates, measured on the drawn pixel.
+     - the comparator layout note gives the cover over each of the six gates, measured on the drawn pixel by ``doc/plots/gate_cover.py``: all under the Metal4 shield, except 5% of the amplifier's gate beside the floating node's via opening.
    * - DR-20
      - An ON first stage on a few nA lags a slow ramp by sqrt(2 Q n UT / (I_on G tau)), which kept the 1 ms and 3 ms ramps 0.6 to 1.8% apart, and ratios computed with 317 mV of vdiff per ln unit put the thresholds off.
      - blocks the ramp agreement and the latency budget

@@ -22,7 +22,7 @@ covers = {"Metal4": region(50), "Metal5": region(67), "MIM": region(36), "TopMet
 # each device's channel box in um: centre and half sizes
 devices = [
     ("ON input", 3.12, 5.12, 1.0, 3.6),
-    ("amplifier", 6.42, 5.12, 1.0, 1.0),
+    ("amplifier", 6.42, 5.12, 1.0, 3.6),
     ("OFF input", 9.72, 7.74, 1.0, 6.0),
     ("ON load", 3.12, 17.66, 1.0, 2.0),
     ("amplifier load", 6.42, 17.66, 1.0, 2.0),

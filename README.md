@@ -1,6 +1,6 @@
 # bhinna-pixel
 
-bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises an ON or OFF request when the log of the light on its photodiode moves by a set contrast (about 20%), and it does so within a few microseconds at 1 nA of photocurrent. The pixel runs from a 3.0 to 3.6 V rail on sg13_hv devices with cap_cmim capacitors. A small wake-up sequencer at 1.2 V switches its biases on and holds its change amplifier in reset until the photoreceptor has settled, so a whole array can be powered down between bursts and wake without false events.
+bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises an ON or OFF request when the log of the light on its photodiode moves by a set contrast (about 24%), and it does so within a few microseconds at 1 nA of photocurrent. The pixel runs from a 3.0 to 3.6 V rail on sg13_hv devices with cap_cmim capacitors. A small wake-up sequencer at 1.2 V switches its biases on and holds its change amplifier in reset until the photoreceptor has settled, so a whole array can be powered down between bursts and wake without false events.
 
 ```
  pd ──► photoreceptor ──vpr──► source follower ──vsf──┤C1├─┬─► change amp ──vdiff──┬─► ON comparator  (on)    ──┐
@@ -15,35 +15,45 @@ An event is a four-phase handshake. The acknowledge sets the refractory node, dr
 
 ## Results
 
-The pixel core is drawn by Magic scripts in `layout/` (29.84 x 29.70 um, 886 um²). `signoff run signoff/pixel_layout.toml` ends SIGNOFF PASS, with zero DRC errors and an LVS match on the five blocks and the pixel. In `signoff run signoff/bhinna_pixel.toml` every deck that instantiates the pixel runs its flat extraction, and every block bench runs its block's extraction. The level shifters, the bias switch and the logic buffers are not drawn and stay on their schematics, so signoff's table says "on the schematic" for those rows. The figures below are that run's at tt, with the bench and the source named in each row (extracted pixel unless the row says otherwise). The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
+The pixel core is drawn by Magic scripts in `layout/` (29.84 x 30.0 um). `signoff run signoff/pixel_layout.toml` ends SIGNOFF PASS, with zero DRC errors and an LVS match on the six blocks and the pixel. In `signoff run signoff/bhinna_pixel.toml` every deck that instantiates the pixel runs its flat extraction, and every block bench runs its block's extraction. The level shifters, the bias switch and the logic buffers are not drawn and stay on their schematics, so signoff's table says "on the schematic" for those rows. The figures below are that run's, on the extracted pixel unless the row says otherwise, with the least and greatest over the five corners. The specification's limits are in `signoff/bhinna_pixel.limits.toml`, and every row and part not met or not built yet is in `signoff/pending`.
 
-| Row of the specification | Limit | tt | Run |
-|---|---|---|---|
-| ON contrast threshold at 1 nA | 15 to 30% | 22.0% | threshold bench |
-| OFF contrast threshold at 1 nA | 15 to 30% | 23.7% | threshold bench |
-| ON threshold mismatch, sigma of 30 samples | at most 4.5% | 3.16% | threshold bench, fixed seeds |
-| OFF threshold mismatch, sigma of 30 samples | at most 4.5% | 1.95% | threshold bench, fixed seeds |
-| Latency of a twofold rise, 1 nA | at most 20 us | 2.16 us | latency bench, ratio 2 |
-| Latency of a twofold fall, 1 nA | at most 20 us | 5.26 us | latency bench, ratio 0.5 |
-| Wrong-polarity requests in the 50 us after the first | 0 | 0 | latency bench |
-| Photoreceptor overshoot at 1 nA and 10 nA | at most 15% | 0.0% and 2.1% | overshoot bench |
-| Change amplifier overshoot | at most 15% | 0.0% | change_amp bench |
-| Start-up glitches, both supply orders | 0 | 0 | startup bench |
-| Wake request to armed, 1 nA | at most 100 us | 35.5 us | wakeup bench, sequencer in Icarus |
-| Requests in the 50 us after arming | 0 | 0 | wakeup bench |
-| Active power at 1 nA and 3.3 V | at most 1.5 uW | 0.463 uW | power bench |
-| Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.079 nA | powerdown bench |
-| Function errors, whole circuit | 0 | 0 | function bench, sequencer in Icarus |
-| Drift of the stored level (the project's own row) | within 3 mV/ms | -0.04 mV/ms | drift bench |
-| Model latency against the transistors, twofold rise | within 20% | 2.0% | model bench, model and extracted |
-| Model latency against the transistors, twofold fall | within 20% | 8.5% | model bench, model and extracted |
-| Model's ON and OFF thresholds (the project's own rows) | 15 to 30% | 23.0% and 20.6% | model bench, model |
-| Sequencer bench failures | 0 | 0 | sequencer bench, RTL with the model in Verilator |
-| Unknown outputs after reset | 0 | 0 | sequencer bench, Icarus |
-| Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 | 6.01 ns and 0.096 ns | flow bench, routed sequencer |
-| Routing, DRC and antenna violations | 0 | 0 | flow bench, routed sequencer |
+| Row of the specification | Limit | tt | Least to greatest | Run |
+|---|---|---|---|---|
+| ON contrast threshold at 1 nA | 15 to 30% | 24.6% | 24.0 to 25.3% | threshold bench |
+| OFF contrast threshold at 1 nA | 15 to 30% | 23.7% | 22.9 to 24.0% | threshold bench |
+| ON threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 2.67% | 2.67 to 2.82% | threshold bench, fixed seeds |
+| OFF threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 1.85% | 1.85 to 1.99% | threshold bench, fixed seeds |
+| Latency of a twofold rise, 1 nA | at most 20 us | 1.84 us | 1.70 to 2.05 us | latency bench, ratio 2 |
+| Latency of a twofold fall, 1 nA | at most 20 us | 3.03 us | 2.86 to 3.26 us | latency bench, ratio 0.5 |
+| Wrong-polarity requests in the 50 us after the first | 0 | 0 | 0 | latency bench |
+| Photoreceptor overshoot at 1 nA and 10 nA | at most 15% | 0.0% and 2.1% | 0.0 to 2.4% | overshoot bench |
+| Change amplifier overshoot | at most 15% | 0.0% | 0.0% | change_amp bench |
+| Start-up glitches, both supply orders | 0 | 0 | 0 | startup bench |
+| Wake request to armed, 1 nA | at most 100 us | 35.5 us | 35.5 us | wakeup bench, sequencer in Icarus |
+| Requests in the 50 us after arming | 0 | 0 | 0 | wakeup bench |
+| Active power at 1 nA and 3.3 V | at most 1.5 uW | 0.703 uW | (tt only) | power bench |
+| Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.10 nA | 0.05 to 0.24 nA | powerdown bench |
+| Function errors, whole circuit | 0 | 0 | 0 | function bench, sequencer in Icarus |
+| Model latency against the transistors, twofold rise | within 20% | 5.1% | 4.1 to 6.0% | model bench, model and extracted |
+| Model latency against the transistors, twofold fall | within 20% | 0.05% | 0.05 to 0.72% | model bench, model and extracted |
+| Sequencer bench failures | 0 | 0 | | sequencer bench, RTL with the model in Verilator |
+| Unknown outputs after reset | 0 | 0 | | sequencer bench, Icarus |
+| Worst setup and hold slack, slow and fast corners, 5% derate | at least 0 | 6.01 ns and 0.096 ns | | flow bench, routed sequencer |
+| Routing, DRC and antenna violations | 0 | 0 | | flow bench, routed sequencer |
 
-Both configurations end SIGNOFF PASS in CI (`.ci/run`, 519 s wall and 36 CPU-minutes on 8 cores), with their four planted faults caught: the hold shifter's true output used for hold (startup row), the ON bias diode drawn half as long (the model's ON threshold row, 7.6 to 11.1%), the floor of 8 dropped from the sequencer (18 failures of its bench) and the MIMs drawn with the floating node on their top plates (LVS). That run takes every pixel bench through all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot), and every row above is met at every corner. The sequencer's bench and flow run once, at the logic's own corners. The datasheet (`doc/datasheet.md`) gives the least and greatest values, the model's parameters at each corner, its flicker responses and contrast-response curve, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, supply steps).
+The project's own rows hold what a chip needs of the pixel beyond the specification. The first circuit's figures are from the same benches on its extracted pixel (tt, or the worst corner where named).
+
+| Row of the project's own | Limit | tt | Least to greatest | First circuit |
+|---|---|---|---|---|
+| Requests through 50 mV rail steps, 100 kHz ripple and 20 mV vss steps | 0 | 0 | 0 | 24 at tt |
+| Charge per ON event, from vdd | at most 1 pC | 0.77 pC | 0.61 to 0.97 pC | 166 pC |
+| Charge per OFF event, from vdd | at most 1 pC | 1.00 pC | 0.70 to 1.44 pC (open) | 231 pC |
+| Time above idle plus 2 uA in an ON / OFF event | at most 0.5 us | 0.05 / 0.08 us | up to 0.08 / 0.18 us | 8.3 / 10.9 us |
+| Drift of the stored level, positive toward OFF | within 0.2 mV/ms | +0.005 mV/ms | +0.000 to +0.030 mV/ms | -2.35 mV/ms at ff_hot |
+| Change of the release step, ib_refr 2 or 8 nA against 4 nA | at most 3 mV | 0.02 mV | 0.00 to 0.13 mV | 5.0 mV |
+| Model's ON and OFF thresholds | 15 to 30% | 21.7% and 23.1% | 20.9 to 23.3% | |
+
+The OFF event's charge misses its row at the fast corners and is listed in `signoff/pending` with its figures, and so is the ON threshold's agreement between the 1 ms and 3 ms ramps (a review run, 0.70% against 0.5%).
 
 ## Sign-off
 
@@ -61,7 +71,7 @@ apt-get update && apt-get install -y --no-install-recommends make tcl g++ && mak
 | Target | What it does |
 |---|---|
 | `make` | builds the sequencer for co-simulation and the drawn core, and runs the function bench at tt |
-| `make layout` | draws the five blocks and the pixel into `build/layout` (GDS and Magic views) |
+| `make layout` | draws the six blocks and the pixel into `build/layout` (GDS and Magic views) |
 | `make test` | runs the Tcl measurement tests (`tests/all.tcl`), then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=latency CORNER=ss_hot` | runs one bench at one corner, nominal only |
 | `make model` | builds the pixel model and its runs with Verilator into `build/model` |

@@ -1,8 +1,8 @@
 # bhinna-pixel datasheet
 
-bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises ON when the light on its photodiode has risen by about 22% since its last event, and OFF when it has fallen by about 24%. Both thresholds are set by bias-current ratios alone. The core runs on sg13_hv devices from a 3.0 to 3.6 V rail. A wake-up sequencer at 1.2 V and two level shifters bring it out of power-down.
+bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises ON when the light on its photodiode has risen by about 25% since its last event, and OFF when it has fallen by about 24%. Both thresholds are set by bias-current ratios alone. The core runs on sg13_hv devices from a 3.0 to 3.6 V rail. A wake-up sequencer at 1.2 V and two level shifters bring it out of power-down.
 
-The pixel core is drawn in Magic (`layout/`, 29.84 x 29.70 um, 886 um²) and passes the kit's DRC and LVS in `signoff run signoff/pixel_layout.toml`. Every figure under Performance comes from `signoff run signoff/bhinna_pixel.toml`, in which each deck that instantiates the pixel runs its flat extraction (wiring capacitance of the drawn core included), and the block benches run their block's own extraction. The level shifters, the bias switch and the logic buffers around the core are not drawn and stay on their schematics, so signoff's table marks those rows "on the schematic". The table's Source column says whether a figure comes from the extracted pixel, from the real-number model (on block figures of the extracted blocks), or from the sequencer's RTL and routed layout. Figures from other runs name their run.
+The pixel core is drawn in Magic (`layout/`, 29.84 x 30.0 um, 895 um²) and passes the kit's DRC and LVS in `signoff run signoff/pixel_layout.toml`. Every figure under Performance comes from `signoff run signoff/bhinna_pixel.toml`, in which each deck that instantiates the pixel runs its flat extraction (wiring capacitance of the drawn core included), and the block benches run their block's own extraction. The level shifters, the bias switch and the logic buffers around the core are not drawn and stay on their schematics, so signoff's table marks those rows "on the schematic". The table's Source column says whether a figure comes from the extracted pixel, from the real-number model (on block figures of the extracted blocks), or from the sequencer's RTL and routed layout. Figures from other runs name their run.
 
 ## Operating conditions
 
@@ -88,50 +88,59 @@ From `signoff run signoff/bhinna_pixel.toml`. Least and greatest are over the fi
 
 | Figure | Limit | tt | Least | Greatest | Source |
 |---|---|---|---|---|---|
-| ON threshold at 1 nA | 15 to 30% | 22.0% | 20.3% | 24.7% | extracted |
-| OFF threshold at 1 nA | 15 to 30% | 23.7% | 22.2% | 25.0% | extracted |
-| ON threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 3.16% | 3.16% | 3.35% | extracted |
-| OFF threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 1.95% | 1.95% | 2.07% | extracted |
-| Latency of a twofold rise at 1 nA | at most 20 us | 2.16 us | 1.97 us | 2.48 us | extracted |
-| Latency of a twofold fall at 1 nA | at most 20 us | 5.26 us | 5.05 us | 5.50 us | extracted |
+| ON threshold at 1 nA | 15 to 30% | 24.6% | 24.0% | 25.3% | extracted |
+| OFF threshold at 1 nA | 15 to 30% | 23.7% | 22.9% | 24.0% | extracted |
+| ON threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 2.67% | 2.67% | 2.82% | extracted |
+| OFF threshold mismatch, sigma of 30 samples (tt, ss_cold) | at most 4.5% | 1.85% | 1.85% | 1.99% | extracted |
+| Latency of a twofold rise at 1 nA | at most 20 us | 1.84 us | 1.70 us | 2.05 us | extracted |
+| Latency of a twofold fall at 1 nA | at most 20 us | 3.03 us | 2.86 us | 3.26 us | extracted |
 | Requests of the wrong polarity in the 50 us after the first | 0 | 0 | 0 | 0 | extracted |
 | Requests of the right polarity per twofold step | recorded | 1 | 1 | 1 | extracted |
-| Photoreceptor overshoot, 1 and 10 nA | at most 15% | 2.1% (10 nA) | 0.0% | 2.3% | extracted |
-| Photoreceptor overshoot, 10 pA, 100 pA and 30 nA | recorded | 2.2% (30 nA) | 0.0% | 2.5% | extracted |
+| Photoreceptor overshoot, 1 and 10 nA | at most 15% | 2.1% (10 nA) | 0.0% | 2.4% | extracted |
+| Photoreceptor overshoot, 10 pA, 100 pA and 30 nA | recorded | 2.3% (30 nA) | 0.0% | 2.6% | extracted |
 | Change amplifier overshoot, feedback closed | at most 15% | 0.0% | 0.0% | 0.0% | extracted |
-| Release step of vdiff when the reset switch opens | spread at most 5 mV | -23.3 mV | -23.3 mV | -21.1 mV | extracted |
-| Drift of vdiff in an armed pixel, positive toward OFF | within 3 mV/ms | -0.04 mV/ms | -2.35 mV/ms | +0.005 mV/ms | extracted |
+| Release step of vdiff when the reset switch opens | spread at most 5 mV | +12.6 mV | +12.2 mV | +13.3 mV | extracted (model bench's chain deck) |
 | Start-up glitches, both supply orders, vdd 3.0 and 3.6 V, vddl 1.08 and 1.32 V | 0 | 0 | 0 | 0 | extracted |
 | Wake request to armed, steady 1 nA, default count | at most 100 us | 35.5 us | 35.5 us | 35.5 us | extracted, sequencer in Icarus |
 | Requests in the 50 us after arming | 0 | 0 | 0 | 0 | extracted, sequencer in Icarus |
-| Active power at 1 nA, from vdd | at most 1.5 uW (tt) | 0.463 uW | | | extracted |
-| Power-down current at 70 C, dark (tt, ss_hot, ff_hot) | at most 5 nA | 0.079 nA | 0.062 nA | 0.173 nA | extracted |
+| Active power at 1 nA, from vdd | at most 1.5 uW (tt) | 0.703 uW | | | extracted |
+| Power-down current at 70 C, dark (tt, ss_hot, ff_hot) | at most 5 nA | 0.10 nA | 0.05 nA | 0.24 nA | extracted |
 | Function bench errors | 0 | 0 | 0 | 0 | extracted, sequencer in Icarus |
-| Model latency against the transistors, twofold rise at 1 nA | within 20% | 2.0% | 0.9% | 3.5% | model and extracted |
-| Model latency against the transistors, twofold fall at 1 nA | within 20% | 8.5% | 8.1% | 9.9% | model and extracted |
-| Model's ON threshold, 1 ms ramp at 1 nA | 15 to 30% | 23.0% | 21.7% | 25.4% | model |
-| Model's OFF threshold, 1 ms ramp at 1 nA | 15 to 30% | 20.6% | 19.0% | 21.7% | model |
+| Model latency against the transistors, twofold rise at 1 nA | within 20% | 5.1% | 4.1% | 6.0% | model and extracted |
+| Model latency against the transistors, twofold fall at 1 nA | within 20% | 0.05% | 0.05% | 0.72% | model and extracted |
+| Model's ON threshold, 1 ms ramp at 1 nA | 15 to 30% | 21.7% | 20.9% | 22.6% | model |
+| Model's OFF threshold, 1 ms ramp at 1 nA | 15 to 30% | 23.1% | 22.4% | 23.3% | model |
 | Sequencer bench failures | 0 | 0 | | | RTL with the model, Verilator |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus |
 | Worst setup slack, slow and fast corners, 5% derate, 10 ns clock | at least 0 | 6.01 ns | | | routed sequencer |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.096 ns | | | routed sequencer |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed sequencer |
 
-The drift row is the project's own and holds the leak rate of the stored level. Its sign is toward ON: the reset switch's and the dummy's p+ junctions sit in the n-well at vdd and charge the floating node. At ff_hot and ss_hot an armed pixel under steady light drifts about 2 to 2.4 mV/ms, so it raises a background ON event every 25 to 30 ms, the time it takes to cover the 58 to 60 mV between its armed level and the ON trip (table below). Note that the extraction gives the dummy PMOS, whose two ends are one net, 1.2 um² of source junction where the drawing has 0.1 um², so the hot figures read high by up to about 0.7 mV/ms (see the change amplifier's layout note).
+**Rows of the project's own.** They hold what an array needs of the pixel beyond the specification: that it ignores its rails, draws no crowbar current when it fires, holds its stored level and releases the same way at every refractory setting. The first circuit's column is from the same benches on its extracted pixel at tt (the drift at its worst corner), run before it was replaced.
 
-The two rows on the model's thresholds are the project's own too. They hold the specification's window on a prediction made from the block figures alone, so a slip in a block that moves a threshold shows there as well as on the pixel.
+| Figure | Limit | tt | Least | Greatest | First circuit | Source |
+|---|---|---|---|---|---|---|
+| Requests through 50 mV steps of vdd and vddp, 50 mV peak to peak of 100 kHz ripple, 20 mV steps of vss | 0 | 0 | 0 | 0 | 24 | extracted |
+| Charge per ON event from vdd, step to re-armed pixel, less idle | at most 1 pC | 0.77 pC | 0.61 pC | 0.97 pC | 166 pC | extracted |
+| Charge per OFF event from vdd | at most 1 pC | 1.00 pC | 0.70 pC | 1.44 pC (ff_cold) | 231 pC | extracted |
+| Time above idle plus 2 uA, ON event | at most 0.5 us | 0.05 us | 0.03 us | 0.08 us | 8.3 us | extracted |
+| Time above idle plus 2 uA, OFF event | at most 0.5 us | 0.08 us | 0.03 us | 0.18 us | 10.9 us | extracted |
+| Drift of vdiff in the drawn pixel, positive toward OFF | within 0.2 mV/ms | +0.005 mV/ms | +0.000 mV/ms | +0.030 mV/ms | -2.35 mV/ms (ff_hot) | extracted |
+| Change of the release step at ib_refr 2 or 8 nA against 4 nA | at most 3 mV | 0.02 mV | 0.00 mV | 0.13 mV | 5.0 mV | extracted |
 
-**Leak rate.** The drift row gives the leak of the stored level at each corner. The time to a background event is the distance from the armed level to the trip level of the comparator that the drift approaches, divided by the drift. The distances are the model bench's block figures (trip level less the release step) in the same run.
+The OFF event's charge misses its row at ff_cold (1.44 pC) and ff_hot (1.33 pC), and sits at the limit at tt. It stays open in `signoff/pending`. The OFF comparator's second stage climbs on I_off through its output inverter's range, and the 10.6 fF of off_b wiring between the comparator under the capacitor block and the reset switch slows the edges into the reset switch's gates. At the slow corners it takes 0.70 to 0.73 pC.
+
+**Leak rate.** The drift row gives the leak of the stored level at each corner. It is now toward OFF and tiny: the floating node carries only the NMOS switch's n+ junction. At the fastest drift, +0.030 mV/ms at ss_hot, the 60 to 70 mV from the armed level to the OFF trip (the model bench's trip level less its release step in the same run) takes over 2 s, against one background event every 25 to 30 ms in the first circuit at 70 C.
 
 | Corner | Drift | Toward | Distance to trip | Time to a background event |
 |---|---|---|---|---|
-| tt | -0.041 mV/ms | ON | 47.8 mV | about 1.2 s |
-| ss_cold | +0.005 mV/ms | OFF | 49.3 mV | about 10 s |
-| ss_hot | -2.065 mV/ms | ON | 60.2 mV | 29 ms |
-| ff_cold | -0.008 mV/ms | ON | 40.7 mV | about 5 s |
-| ff_hot | -2.349 mV/ms | ON | 57.7 mV | 25 ms |
+| tt | +0.005 mV/ms | OFF | 52.7 mV | about 11 s |
+| ss_cold | +0.000 mV/ms | OFF | 49.2 mV | over 100 s |
+| ss_hot | +0.030 mV/ms | OFF | 59.2 mV | about 2 s |
+| ff_cold | +0.002 mV/ms | OFF | 47.2 mV | about 20 s |
+| ff_hot | +0.027 mV/ms | OFF | 58.7 mV | about 2 s |
 
-The function bench runs the whole circuit with the sequencer co-simulated in Icarus. It wakes the pixel, steps the light up and down by two, drops wake for 0.4 us across a clock edge, powers the pixel down while an ON request waits for its acknowledge, wakes it again for an OFF event and powers it down. Both plots below are from the tt runs of `signoff sim` (extracted pixel), made by `make plots` with `doc/plots/plots.gp`. Each threshold ramp stops once its first request is up.
+The function bench runs the whole circuit with the sequencer co-simulated in Icarus. It wakes the pixel, steps the light up and down by two, drops wake for 0.4 us across a clock edge, powers the pixel down while an ON request waits for its acknowledge, wakes it again for an OFF event and powers it down. The plots below are from the first circuit's tt runs and have not been remade (`make plots`, `doc/plots/plots.gp`).
 
 ![Function bench at tt](plots/function.png)
 
@@ -153,21 +162,21 @@ The model bench (`bench/model.tcl`) runs the three block decks (`bench/model_pho
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| photoreceptor gain, mV per e-fold | 32.3 | 29.3 | 37.5 | 29.2 | 37.4 |
+| photoreceptor gain, mV per e-fold | 32.3 | 29.3 | 37.5 | 29.1 | 37.4 |
 | tau and zeta at 100 pA | 0.96 us, 3.32 | 0.93 us, 3.38 | 1.21 us, 3.32 | 0.80 us, 3.24 | 1.03 us, 3.25 |
-| tau and zeta at 1 nA | 0.23 us, 1.46 | 0.22 us, 1.50 | 0.28 us, 1.51 | 0.20 us, 1.39 | 0.25 us, 1.41 |
+| tau and zeta at 1 nA | 0.23 us, 1.45 | 0.22 us, 1.50 | 0.28 us, 1.51 | 0.20 us, 1.39 | 0.25 us, 1.41 |
 | tau and zeta at 10 nA | 73 ns, 0.70 | 70 ns, 0.72 | 88 ns, 0.72 | 63 ns, 0.68 | 80 ns, 0.68 |
-| follower gain, time constant | 0.797, 52 ns | 0.801, 49 ns | 0.785, 62 ns | 0.805, 46 ns | 0.787, 57 ns |
-| amplifier gain, ON / OFF | 9.08 / 9.05 | 9.18 / 9.16 | 9.16 / 9.13 | 8.96 / 8.91 | 8.90 / 8.82 |
-| amplifier time constant, ON / OFF | 1.56 / 1.22 us | 1.48 / 1.17 us | 1.82 / 1.44 us | 1.38 / 1.09 us | 1.69 / 1.32 us |
-| release step | -22.5 mV | -21.9 mV | -21.2 mV | -22.5 mV | -20.2 mV |
-| ON trip level from reset, delay | -70.3 mV, 0.67 us | -66.2 mV, 0.63 us | -81.4 mV, 0.70 us | -63.3 mV, 0.65 us | -77.9 mV, 0.73 us |
-| OFF trip level from reset, delay | +30.2 mV, 2.71 us | +27.3 mV, 2.52 us | +34.1 mV, 2.61 us | +27.7 mV, 2.84 us | +34.6 mV, 2.92 us |
-| refractory time | 5.83 us | 5.02 us | 5.04 us | 6.64 us | 6.66 us |
-| model latency, rise / fall | 2.20 / 4.81 us | 2.12 / 4.57 us | 2.51 / 4.91 us | 2.01 / 4.76 us | 2.41 / 5.05 us |
-| transistor latency, rise / fall | 2.16 / 5.26 us | 2.05 / 5.05 us | 2.48 / 5.34 us | 1.97 / 5.28 us | 2.39 / 5.50 us |
+| follower gain, time constant | 0.797, 61 ns | 0.801, 58 ns | 0.785, 73 ns | 0.805, 53 ns | 0.787, 67 ns |
+| amplifier gain, ON / OFF | 7.85 / 7.87 | 8.00 / 8.02 | 8.01 / 8.04 | 7.65 / 7.68 | 7.64 / 7.69 |
+| amplifier time constant, ON / OFF | 0.70 / 0.93 us | 0.65 / 0.87 us | 0.79 / 1.05 us | 0.65 / 0.86 us | 0.79 / 1.05 us |
+| release step | +12.6 mV | +12.5 mV | +13.3 mV | +12.2 mV | +12.8 mV |
+| ON trip level from reset, delay | -26.6 mV, 0.59 us | -24.3 mV, 0.63 us | -30.9 mV, 0.65 us | -24.1 mV, 0.53 us | -30.5 mV, 0.55 us |
+| OFF trip level from reset, delay | +65.4 mV, 0.95 us | +61.7 mV, 0.97 us | +72.6 mV, 0.94 us | +59.4 mV, 0.97 us | +71.5 mV, 0.92 us |
+| refractory time | 3.81 us | 4.25 us | 3.32 us | 4.15 us | 3.26 us |
+| model latency, rise / fall | 1.75 / 3.03 us | 1.76 / 3.00 us | 1.93 / 3.28 us | 1.63 / 2.86 us | 1.77 / 3.14 us |
+| transistor latency, rise / fall | 1.84 / 3.03 us | 1.85 / 3.00 us | 2.05 / 3.26 us | 1.70 / 2.86 us | 1.87 / 3.12 us |
 
-The model's OFF latency is short by 8 to 10% at every corner, and its OFF threshold on a 1 ms ramp reads about 3% below the transistors'. A trip level with one delay does not carry the current-starved comparator's longer delay on a slow ramp (see the note on the ramp error).
+The model's ON latency is short by 4 to 6% at every corner. Its ON and OFF thresholds on a 1 ms ramp read 21 to 23%, against the transistors' 24 to 25% ON and 23 to 24% OFF, because a trip level with one delay does not carry the first stage's longer lag on a slow ramp (see the note on the ramp error). The model's parameters at tt in `model/typical.args`, which the sequencer bench and the plots below use, were written by `make model-args` from this circuit's extracted blocks.
 
 **Flicker.** `make model-plots` runs the model at tt (parameters of `model/typical.args`) under light that swings sinusoidally at 100 Hz around 100 pA, 1 nA and 10 nA, and counts the events of each polarity over four periods after a warm-up period. A swing of ±10% moves the log intensity by 0.20 ln units peak to peak, just short of the ON threshold, and raises nothing. ±25% raises one ON event in each rising half period and one OFF event in each falling half, and ±50% raises 4.5 ON and 4 OFF events. No event of the wrong polarity came in any case. The three light levels give the same counts, because at 100 Hz even the photoreceptor at 100 pA (2 zeta tau of about 6.4 us) follows the light, and the refractory time of about 6 us is far shorter than a half period.
 
@@ -187,18 +196,17 @@ The model's OFF latency is short by 8 to 10% at every corner, and its OFF thresh
 
 ![Pixel core](plots/pixel_layout.png)
 
-The picture is made by `make layout-plot` (`doc/plots/pixel_layout.py`) from `build/layout/pixel.gds`. C1 and C2 sit in one 3 x 5 array of MIM units at the left, C2 at its centre and C1's ten units point-symmetric around it, on one shared Metal5 plate that is the floating node, with a Metal4 shield on vss beneath. The corner units are dummies with both plates on vss. The amplifier PMOS and the two comparator PMOS share one row, and their three sinks another, all in one orientation. The reset switch sits above the comparators, and the follower and the photoreceptor with Cc share the top row.
+The picture is made by `make layout-plot` (`doc/plots/pixel_layout.py`) from `build/layout/pixel.gds`. C1 and C2 sit in one 3 x 5 array of MIM units at the left, C2 at its centre and C1's ten units point-symmetric around it, on one shared Metal5 plate that is the floating node, with a Metal4 shield on vss beneath. The corner units are dummies with both plates on vss. Under the shield sit the change amplifier's devices and both comparators, drawn into the amplifier's footprint on Metal1 to Metal3 only: the three input NMOS in one row and the three PMOS loads in another, in one orientation. The follower and the photoreceptor with Cc share the top of the right column, and the reset switch sits below them.
 
-| Block | Size (um) | Area (um²) |
-|---|---|---|
-| photoreceptor | 12.1 x 11.15 | 134.9 |
-| source_follower | 9.76 x 4.9 | 47.8 |
-| change_amp | 12.84 x 26.92 | 345.7 |
-| comparator (two) | 8.24 x 9.76 | 80.4 |
-| reset_switch | 16.5 x 7.75 | 127.9 |
-| pixel | 29.84 x 29.70 | 886.3 |
+| Block | Size (um) |
+|---|---|
+| photoreceptor | 12.1 x 11.15 |
+| source_follower | 9.76 x 4.9 |
+| change_amp with comparator_on and comparator_off in its footprint | 12.84 x 28.4 |
+| reset_switch | 16.65 x 9.03 |
+| pixel | 29.84 x 30.0 |
 
-The extraction gives the floating node 20.6 fF to vss, mostly the shield, and C1/C2 falls from 10 to about 9.35. The change amplifier's closed-loop gain is 9.07 at tt on its extraction against 9.50 on the schematic (`signoff/pixel_layout.toml`).
+The six threshold gates all sit under the Metal4 shield, except 5% of the amplifier's gate beside the opening where the floating node's via comes down (`doc/plots/gate_cover.py`, note on the comparator layouts). The extraction gives the floating node 23.2 fF to vss, mostly the shield, 1.52 fF to vdiff and 0.04 fF to rst. The change amplifier's closed-loop gain is 7.86 at tt on its extraction against 7.96 on the schematic (`signoff/pixel_layout.toml`).
 
 ## Review runs
 

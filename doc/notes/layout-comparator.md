@@ -38,18 +38,18 @@ Centres in um, in the leaf's own coordinates, which are the pixel's.
 
 ## Cover over the threshold gates
 
-All six gates lie wholly under the Metal4 shield. The MIM plates cover them only in part, because the units sit on a 3.28 um pitch that does not follow the transistor columns. The table comes from `doc/plots/gate_cover.py` on `build/layout/pixel.gds` of this layout, and gives each gate's area and the share of it under each layer.
+All six gates lie under the Metal4 shield, the amplifier's all but 5%. The MIM plates cover them only in part, because the units sit on a 3.28 um pitch that does not follow the transistor columns. The table comes from `doc/plots/gate_cover.py` on `build/layout/pixel.gds` of this layout, and gives each gate's area and the share of it under each layer.
 
 | Gate | Area (um²) | Metal4 | Metal5 | MIM | TopMetal1 |
 |---|---|---|---|---|---|
 | ON input | 12.0 | 1.00 | 0.96 | 0.62 | 0.46 |
-| amplifier | 4.0 | 1.00 | 1.00 | 0.77 | 0.82 |
+| amplifier | 12.0 | 0.95 | 0.88 | 0.70 | 0.62 |
 | OFF input | 24.0 | 1.00 | 0.75 | 0.46 | 0.41 |
 | ON load | 8.0 | 1.00 | 1.00 | 0.05 | 0.82 |
 | amplifier load | 8.0 | 1.00 | 1.00 | 0.05 | 0 |
 | OFF load | 8.0 | 1.00 | 1.00 | 0.05 | 0.86 |
 
-The shield is what blocks the hydrogen anneal over all six, so the cover is the same where it matters. The MIM share differs from gate to gate by up to 0.3 for the inputs, which we cannot remove without moving the array off its common centroid.
+The shield is what blocks the hydrogen anneal over all six, so the cover is the same where it matters, except for 0.6 um² of the amplifier's 12 um² gate. Its 6/2 device reaches the shield's one opening, where the floating node's via stack comes down beside it. Moving that stack clear of the gate is left for the next drawing of the cell. The MIM share differs from gate to gate by up to 0.3 for the inputs, which we cannot remove without moving the array off its common centroid.
 
 ## Short benches and results
 
