@@ -178,13 +178,13 @@ The model bench (`bench/model.tcl`) runs the three block decks (`bench/model_pho
 
 The model's ON latency is short by 4 to 6% at every corner. Its ON and OFF thresholds on a 1 ms ramp read 21 to 23%, against the transistors' 24 to 25% ON and 23 to 24% OFF, because a trip level with one delay does not carry the first stage's longer lag on a slow ramp (see the note on the ramp error). The model's parameters at tt in `model/typical.args`, which the sequencer bench and the plots below use, were written by `make model-args` from this circuit's extracted blocks.
 
-**Flicker.** `make model-plots` runs the model at tt (parameters of `model/typical.args`) under light that swings sinusoidally at 100 Hz around 100 pA, 1 nA and 10 nA, and counts the events of each polarity over four periods after a warm-up period. A swing of ±10% moves the log intensity by 0.20 ln units peak to peak, just short of the ON threshold, and raises nothing. ±25% raises one ON event in each rising half period and one OFF event in each falling half, and ±50% raises 4.5 ON and 4 OFF events. No event of the wrong polarity came in any case. The three light levels give the same counts, because at 100 Hz even the photoreceptor at 100 pA (2 zeta tau of about 6.4 us) follows the light, and the refractory time of about 6 us is far shorter than a half period.
+**Flicker.** `make model-plots` runs the model at tt (parameters of `model/typical.args`) under light that swings sinusoidally at 100 Hz around 100 pA, 1 nA and 10 nA, and counts the events of each polarity over four periods after a warm-up period. A swing of ±10% moves the log intensity by 0.20 ln units peak to peak, short of both thresholds, and raises nothing. ±25% raises 1.25 ON events in each rising half period (one period of four takes a second) and one OFF event in each falling half, and ±50% raises 4 ON and 3 OFF events. No event of the wrong polarity came in any case. The three light levels give the same counts, because at 100 Hz even the photoreceptor at 100 pA (2 zeta tau of about 6.4 us) follows the light, and the refractory time of about 4 us is far shorter than a half period.
 
 | Depth | ON per rising half | OFF per falling half |
 |---|---|---|
 | ±10% | 0 | 0 |
-| ±25% | 1 | 1 |
-| ±50% | 4.5 | 4 |
+| ±25% | 1.25 | 1 |
+| ±50% | 4 | 3 |
 
 ![Flicker responses](plots/flicker.png)
 
@@ -288,15 +288,18 @@ The floating node follows vdd, so the speed of the move does not matter. The rai
 
 ## Planted faults
 
-Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a met item into a missed one. In the CI run every one was caught.
+Each is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must turn a met item into a missed one. The figures are from `make test` on this circuit (the shield fault from a run of the supply bench on a patched copy at tt and ss_cold).
 
 | Fault | Caught by |
 |---|---|
-| hold taken from the hold shifter's true output | startup row, 14 glitches |
-| ON comparator's bias diode drawn 3 um long instead of 6 um | the model's ON threshold, 7.6 to 11.1% |
+| hold taken from the hold shifter's true output | startup row, 12 to 14 glitches |
+| ON comparator's bias diode drawn 2 um long instead of 4 um | the model's ON threshold, 38.8 to 42.6% |
 | floor of 8 dropped from the sequencer's count | sequencer bench, 18 failures |
 | C1 and C2 drawn with the floating node on their top plates | LVS of the change amplifier (vsf and vdiff shorted) |
+| the Metal4 shield under C1 and C2 tied to vdd instead of vss | supply row, one request at each 50 mV rail step |
+
+A discharge of the switch's gate biased from vb_refr instead of vdiff was tried as a fault for the release row. With the amplifier at 60 nA it moves the release step by only 0.02 mV between 2 and 8 nA of ib_refr, so it is no slip that matters here and was not kept.
 
 ## Not met
 
-One review run is recorded as a failure and stays open in `signoff/pending`: the second ramp rate, which three attempts showed out of reach with this comparator (see Review runs).
+Two items stay open in `signoff/pending`, each with its figures: the OFF event's charge at the fast corners (1.44 pC at ff_cold, 1.33 pC at ff_hot, against 1 pC), and the ON threshold's agreement between the 1 ms and 3 ms ramps (0.70% at tt and 0.73% at ss_hot, against 0.5%, a review run).
