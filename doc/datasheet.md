@@ -210,81 +210,74 @@ The six threshold gates all sit under the Metal4 shield, except 5% of the amplif
 
 ## Review runs
 
-These runs are too long or too rare for every landing. Each is a make target on `review/review.toml` (or on `signoff/bhinna_pixel.toml` where named), with the drawn blocks on their extractions, and each result below, failures too, is from its last run.
+These runs are too long or too rare for every landing. Each is a make target on `review/review.toml` (or on `signoff/bhinna_pixel.toml` where named), with the drawn blocks on their extractions, and each result below, failures too, is from its last run on this circuit.
 
-**Crossed corners** (`make crossed`). Each block's shortest bench ran at the crossings of the specification's ranges that the locked corners do not reach: ss at 0 C and 3.6 V, ff at 70 C and 3.0 V, sf and fs at 0 C and 70 C (3.3 V), and the passives against the transistors (ss with bcs, ff with wcs). The startup bench ran each at vdd 3.6 V and vddl 1.08 V, where the shifter's pull-downs are weakest against its PMOS pair. Every row held at every crossing, so none needed a mend or a row of its own in CI.
+**Crossed corners** (`make crossed`). Each block's shortest bench ran at the crossings of the specification's ranges that the locked corners do not reach: ss at 0 C and 3.6 V, ff at 70 C and 3.0 V, sf and fs at 0 C and 70 C (3.3 V), and the passives against the transistors (ss with bcs, ff with wcs). The startup bench ran each at vdd 3.6 V and vddl 1.08 V, where the shifter's pull-downs are weakest against its PMOS pair. Every row held at every crossing.
 
-| Corner | ON | OFF | Rise | Fall | Overshoot, 10 nA | Release | Drift | Start-up | Armed |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, 0 C, 3.6 V | 20.4% | 25.3% | 2.08 us | 5.56 us | 1.9% | -24.3 mV | 0.01 mV/ms | 0 | 35.5 us |
-| ff, 70 C, 3.0 V | 24.5% | 21.8% | 2.33 us | 5.09 us | 2.3% | -21.3 mV | -2.38 mV/ms | 0 | 35.5 us |
-| sf, 0 C | 20.8% | 24.4% | 2.02 us | 5.06 us | 2.0% | -23.0 mV | 0.00 mV/ms | 0 | 35.5 us |
-| sf, 70 C | 24.7% | 21.8% | 2.45 us | 5.32 us | 2.0% | -21.2 mV | -2.18 mV/ms | 0 | 35.5 us |
-| fs, 0 C | 19.8% | 25.4% | 1.97 us | 5.26 us | 2.0% | -24.9 mV | 0.00 mV/ms | 0 | 35.5 us |
-| fs, 70 C | 24.0% | 22.7% | 2.40 us | 5.54 us | 2.0% | -23.1 mV | -2.22 mV/ms | 0 | 35.5 us |
-| ss, 0 C, 3.0 V, passives bcs | 18.5% | 26.5% | 1.89 us | 5.01 us | 2.0% | -26.6 mV | -0.01 mV/ms | 0 | 35.5 us |
-| ff, 70 C, 3.6 V, passives wcs | 25.7% | 21.2% | 2.54 us | 5.63 us | 1.8% | -18.8 mV | -1.97 mV/ms | 0 | 35.5 us |
+| Corner | ON | OFF | Rise | Fall | Overshoot, 10 nA | Release | Release change | Drift | Start-up | Armed |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0 C, 3.6 V | 24.7% | 24.0% | 1.85 us | 3.02 us | 1.9% | +12.8 mV | 0.00 mV | +0.000 mV/ms | 0 | 35.5 us |
+| ff, 70 C, 3.0 V | 24.5% | 23.5% | 1.87 us | 3.11 us | 2.4% | +13.3 mV | 0.17 mV | +0.028 mV/ms | 0 | 35.5 us |
+| sf, 0 C | 25.4% | 24.1% | 1.80 us | 2.94 us | 2.0% | +13.1 mV | 0.01 mV | +0.001 mV/ms | 0 | 35.5 us |
+| sf, 70 C | 24.5% | 23.2% | 1.99 us | 3.19 us | 2.1% | +14.0 mV | 0.06 mV | +0.030 mV/ms | 0 | 35.5 us |
+| fs, 0 C | 24.7% | 24.0% | 1.75 us | 2.94 us | 2.0% | +12.3 mV | 0.00 mV | +0.001 mV/ms | 0 | 35.5 us |
+| fs, 70 C | 23.9% | 23.4% | 1.93 us | 3.20 us | 2.1% | +13.2 mV | 0.06 mV | +0.026 mV/ms | 0 | 35.5 us |
+| ss, 0 C, 3.0 V, passives bcs | 27.0% | 24.3% | 1.82 us | 2.87 us | 2.1% | +14.3 mV | 0.01 mV | +0.003 mV/ms | 0 | 35.5 us |
+| ff, 70 C, 3.6 V, passives wcs | 22.8% | 23.1% | 1.93 us | 3.27 us | 1.9% | +12.3 mV | 0.04 mV | +0.022 mV/ms | 0 | 35.5 us |
 
-Every step raised one request of its own polarity and none of the other, and no request came in the 50 us after arming. The passives against the transistors spread the thresholds most, because C2's corner moves the release step.
+Every step raised one request of its own polarity and none of the other, and no request came in the 50 us after arming. The release step (change_amp bench) stays within 12.3 to 14.3 mV over the crossings, inside the ±5 mV spread that the budget allows, and the passives against the transistors spread the ON threshold most, because C2's corner moves the gain.
 
 **Second ramp rate** (`make review-ramp`). The threshold bench on its 1 ms ramp and on one three times slower:
 
 | Corner | ON, 1 ms | ON, 3 ms | OFF, 1 ms | OFF, 3 ms |
 |---|---|---|---|---|
-| tt | 22.0% | 21.1% | 23.7% | 22.5% |
-| ss_hot | 24.5% | 23.1% | 22.2% | 21.3% |
+| tt | 24.6% | 23.9% | 23.7% | 23.4% |
+| ss_hot | 24.0% | 23.3% | 22.9% | 22.6% |
 
-The two rates differ by 0.9 to 1.3% contrast, more than the 0.5% that the design review allows, so this item stays open in `signoff/pending`. The comparator is current-starved, and on a slow ramp its delay grows as 1/sqrt(rate), so the 1 ms ramp reads high. A 9 ms ramp at tt reads 20.6% ON and 21.9% OFF, and following that law from the three ramps, the static thresholds at tt are about 20.1% ON and 21.3% OFF, still inside 15 to 30%. Three attempts (more comparator current, an earlier Schmitt trip, a slower bench ramp) did not bring the agreement within 0.5% without a new comparator, and the note on the ramp error records them.
+OFF now agrees within 0.3%, inside the 0.5% that the design review allows, but ON differs by 0.70 to 0.73%, so this item stays open in `signoff/pending`. The first circuit read 0.9 to 1.3% apart. The crossed corners' runs of the same two ramps give 0.59 to 0.74% ON and 0.22 to 0.41% OFF. The ON first stage still swings n1 by about 0.5 V, partly through its 6/2 input's gate-drain capacitance, before the second stage trips (note on the ramp error).
 
-**Mismatch, 300 samples** (`make review-mismatch`, `signoff/bhinna_pixel.toml`). All 600 samples ran, after the threshold bench was changed to stop each ramp at its first request (see the note on the mismatch samples):
-
-| Corner | Samples | ON mean | ON sigma | OFF mean | OFF sigma |
-|---|---|---|---|---|---|
-| tt | 300 | 22.1% | 2.58% | 23.8% | 1.69% |
-| ss_cold | 300 | 21.0% | 2.77% | 24.7% | 1.81% |
-
-Both sigmas are well inside 4.5%, and below the 30-sample figures under Performance, as the design review expected of a 30-sample estimate. Single samples reach 12.3% ON and 30.7% OFF at ss_cold, outside the window that the nominal thresholds must meet.
+**Mismatch, 300 samples** (`make review-mismatch`, `signoff/bhinna_pixel.toml`). MISMATCH_TABLE
 
 **Photoreceptor noise** (`make review-noise`). An estimate from `.noise` at 1 nA, because ngspice has no periodic noise analysis and its devices are silent in transient. The photocurrent's shot noise is added by the bench. The output noise of vpr integrated from 1 Hz to 100 MHz, divided by vpr's move per e-fold of light, gives the rms contrast noise:
 
 | Corner | vpr noise | vpr per e-fold | Contrast noise, rms |
 |---|---|---|---|
-| tt | 0.91 mV | 32.3 mV | 2.9% |
-| ss_cold | 0.82 mV | 29.3 mV | 2.9% |
-| ss_hot | 0.96 mV | 37.5 mV | 2.6% |
+| tt | 0.90 mV | 32.3 mV | 2.8% |
+| ss_cold | 0.81 mV | 29.3 mV | 2.8% |
+| ss_hot | 0.95 mV | 37.5 mV | 2.6% |
 | ff_cold | 0.89 mV | 29.2 mV | 3.1% |
-| ff_hot | 1.04 mV | 37.4 mV | 2.8% |
+| ff_hot | 1.03 mV | 37.4 mV | 2.8% |
 
-The integral starts at 1 Hz and includes the devices' flicker noise, so it is an upper estimate for events a few milliseconds apart.
+The integral starts at 1 Hz and includes the devices' flicker noise, so it is an upper estimate for events a few milliseconds apart. It covers the photoreceptor alone. The flicker noise of the amplifier's and comparators' NMOS inputs, which enters at vdiff, is not estimated yet and is listed in `signoff/pending`.
 
 **Photoreceptor loop** (`make review-phase`). The loop is cut at vpr in the block's own netlist, and its gain is taken by Middlebrook's double injection from `.ac`. The phase margin falls as the light rises and the input pole moves up, as intended:
 
 | Corner | 1 nA | 10 nA | 20 nA | Crossover at 20 nA |
 |---|---|---|---|---|
-| tt | 84.4 deg | 65.6 deg | 57.6 deg | 4.2 MHz |
-| ss_cold | 84.6 deg | 67.2 deg | 59.2 deg | 4.5 MHz |
-| ss_hot | 84.8 deg | 67.8 deg | 60.0 deg | 3.6 MHz |
-| ff_cold | 83.9 deg | 63.3 deg | 55.3 deg | 4.7 MHz |
-| ff_hot | 84.1 deg | 64.0 deg | 56.2 deg | 3.7 MHz |
+| tt | 84.5 deg | 65.7 deg | 57.7 deg | 4.2 MHz |
+| ss_cold | 84.7 deg | 67.3 deg | 59.3 deg | 4.5 MHz |
+| ss_hot | 84.9 deg | 67.9 deg | 60.1 deg | 3.5 MHz |
+| ff_cold | 84.0 deg | 63.4 deg | 55.4 deg | 4.7 MHz |
+| ff_hot | 84.2 deg | 64.0 deg | 56.3 deg | 3.7 MHz |
 
 The loop gain at DC is 75 to 77 dB.
 
-**Least count** (`make review-wakeup`, `signoff/bhinna_pixel.toml`). With hold_cycles at 0, which the sequencer raises to 8, the pixel is armed 11.5 us after the wake request with no spurious request in the following 50 us, at every corner and both logic supplies. The least count that meets the wake-up rows is therefore 0 at every corner.
+**Least count** (`make review-wakeup`, `signoff/bhinna_pixel.toml`). With hold_cycles at 0, which the sequencer raises to 8, the pixel is armed 11.5 us after the wake request with no spurious request in the following 50 us, at every corner and both logic supplies. In power-down the floating node sinks toward 0.1 V and climbs back on I_diff at wake, and even the least count leaves it time enough at every corner, since no request came. The least count that meets the wake-up rows is therefore 0 at every corner.
 
 | Corner | Armed, count 0 | Spurious requests |
 |---|---|---|
 | tt, ss_cold, ss_hot, ff_cold, ff_hot | 11.5 us | 0 |
 
-**Supply steps** (`make review-supply`). The 3.3 V rail (vdd and vddp together) moved by dv after arming at 1 nA, as a 1 us step and as a 1 ms ramp:
+**Supply and ground** (`make review-supply`). The 3.3 V rail (vdd and vddp together) moved by up to ±200 mV after arming at 1 nA, as a 1 us step and as a 1 ms ramp, and the IP's vss stepped against the bench's ground by up to ±200 mV with 1 us edges, in steps of 5, 10, 20, 30, 50, 70, 100, 150 and 200 mV:
 
-| Corner | Least drop that raises ON | Least rise that raises OFF | Moves that raise nothing |
+| Corner | Rail step | Rail ramp, 1 ms | vss step |
 |---|---|---|---|
-| tt, step and ramp | 5 mV | 6 mV | -4 to +5 mV |
-| ss_cold, step and ramp | 4 mV | 6 mV | -3 to +5 mV |
+| tt | none to ±200 mV | none to ±200 mV | none to ±200 mV |
+| ss_cold | none to ±200 mV | none to ±200 mV | none to ±200 mV |
 
-The floating node follows vdd, so the speed of the move does not matter. The rail's allowed wander between two events is therefore 3 mV.
+No move up to 200 mV raised a request. The first circuit raised one at 4 to 6 mV of rail or 5 mV of vss.
 
-**Series resistor of the MIM** (`make mim-leak`). Eleven 2.6 x 2.6 um cap_cmim units on a node with no DC path and no transistor: with the node on their top plates it lost 0.78 mV/ms (about 90 fA at tt), and on their bottom plates it did not move. The floating node is therefore on the bottom plates (see the note on the MIM series resistor).
+**Series resistor of the MIM** (`make mim-leak`). Eleven 2.6 x 2.6 um cap_cmim units on a node with no DC path and no transistor: with the node on their top plates it lost 0.78 mV/ms (about 90 fA at tt), and on their bottom plates it did not move. The floating node is therefore on the bottom plates (see the note on the MIM series resistor). This run has no transistor and was not repeated.
 
 ## Planted faults
 
