@@ -9,8 +9,8 @@ Rdiff vdiff_src vdiff 100k
 Vhold hold 0 0
 Xcmp vdd 0 vdiff hold out vb_off comparator_off
 
-* amplifier at reset: a copy of its NMOS 2/2 as a diode on a copy of its load
-XMref vreset vreset 0 0 sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* amplifier at reset: a copy of its NMOS 6/2 as a diode on a copy of its load
+XMref vreset vreset 0 0 sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMrefload vreset vb_diff vdd vdd sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .dc Vdiff 0.2 1.6 0.2m

@@ -53,15 +53,15 @@ The shield is what blocks the hydrogen anneal over all six, so the cover is the 
 
 ## Short benches and results
 
-`bench/layout_comparator_on.spice` and `bench/layout_comparator_off.spice` sweep vdiff through 100 kohm with hold low and find the DC level at which out crosses half of vdd. They subtract the reset level, which a copy of the amplifier's NMOS 2/2 gives as a diode on a copy of its 2/4 load biased by vb_diff, and print the difference as `trip_mv`. The schematic column is from `signoff sim signoff/pixel_layout.toml layout_comparator_on layout_comparator_off --schematic`, the extraction column from the same command without `--schematic`.
+`bench/layout_comparator_on.spice` and `bench/layout_comparator_off.spice` sweep vdiff through 100 kohm with hold low and find the DC level at which out crosses half of vdd. They subtract the reset level, which a copy of the amplifier's NMOS 6/2 gives as a diode on a copy of its 2/4 load biased by vb_diff, and print the difference as `trip_mv`. The schematic column is from `signoff sim signoff/pixel_layout.toml layout_comparator_on layout_comparator_off --schematic`, the extraction column from the same command without `--schematic`.
 
 | Corner | ON, schematic (mV) | ON, extraction (mV) | OFF, schematic (mV) | OFF, extraction (mV) |
 |---|---|---|---|---|
-| tt | -19.45 | -18.85 | 81.74 | 81.74 |
-| ss_cold | -18.02 | -17.42 | 77.77 | 77.77 |
-| ff_hot | -22.02 | -21.62 | 89.38 | 89.38 |
+| tt | -26.84 | -26.24 | 65.56 | 65.56 |
+| ss_cold | -24.68 | -23.88 | 62.32 | 62.32 |
+| ff_hot | -30.57 | -30.37 | 71.63 | 71.63 |
 
-The rows hold ON within -28 to -12 mV and OFF within 70 to 98 mV, the schematic's spread with 6 and 8 mV either side. The ON extraction trips 0.6 mV higher because its three input fingers come out as three devices.
+These are at the bench currents of the 6/2 amplifier (I_diff 60 nA, I_on 29 nA, I_off 26 nA). The rows hold ON within -37 to -17 mV and OFF within 54 to 80 mV, the schematic's spread with 6 and 8 mV either side. The ON extraction trips up to 0.8 mV higher because its three input fingers come out as three devices.
 
 ## Seen and fixed
 
