@@ -53,17 +53,13 @@ The pixel's own vdiff and rst wires carry labels at x = 13.14 um for the benches
 
 ## Results
 
-The pixel and the seven cells of `signoff/pixel_layout.toml` pass the kit's DRC with no violation, LVS matches all of them (74 devices and 14 ports in the pixel), and the planted MIM fault is caught by LVS of the change amplifier. The flat extraction of the pixel has 174.1 fF of wiring. The short pixel bench on that extraction meets both rows at every corner (`signoff run signoff/pixel_layout.toml`).
+The pixel and the seven cells of `signoff/pixel_layout.toml` pass the kit's DRC with no violation, LVS matches all of them, and the planted MIM fault is caught by LVS of the change amplifier. signoff gives the pixel's bounding area as 907 um². The short pixel bench on the flat extraction meets both rows at every corner (`signoff run signoff/pixel_layout.toml`, the 6/2 amplifier at the bench currents of 60, 29 and 26 nA).
 
 | Corner | first_us, ratio 2 | first_us, ratio 0.5 | wrong |
 |---|---|---|---|
-| tt | 2.46 | 3.97 | 0 |
-| ss_cold | 2.42 | 3.95 | 0 |
-| ff_hot | 2.57 | 4.08 | 0 |
-
-The same run misses only the change amplifier's gain row (see the note on the change amplifier layout).
-
-With the change amplifier's NMOS widened to 6/2, the pixel's blocks and wiring keep their places and DRC and LVS still pass, but the short pixel bench gives no value in four of its six runs and the table above is from the 2/2 amplifier (see "Amplifier widened to 6/2" in the note on the change amplifier layout).
+| tt | 1.85 | 3.03 | 0 |
+| ss_cold | 1.85 | 3.00 | 0 |
+| ff_hot | 1.87 | 3.12 | 0 |
 
 ## Ties at the rail cuts
 
