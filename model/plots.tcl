@@ -11,7 +11,7 @@ namespace eval plots {
     variable jobs 3
 
     # threshold sigma of make review-mismatch at tt, extracted pixel
-    variable sigma {on 2.58 off 1.69}
+    variable sigma {on 2.81 off 1.76}
     variable sigma_run "make review-mismatch, tt, 300 samples, extracted pixel"
 }
 

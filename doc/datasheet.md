@@ -188,7 +188,7 @@ The model's ON latency is short by 4 to 6% at every corner. Its ON and OFF thres
 
 ![Flicker responses](plots/flicker.png)
 
-**Contrast response.** The curve gives the probability that a step of light from 1 nA raises an event of its polarity, against the step's contrast. The model at tt finds the least step that fires by bisection (22.6% up, 20.3% down). The spread over pixels is the threshold sigma of the 300-sample mismatch run at tt (2.58% ON and 1.69% OFF, review runs below), applied as a normal distribution around the model's threshold.
+**Contrast response.** The curve gives the probability that a step of light from 1 nA raises an event of its polarity, against the step's contrast. The model at tt finds the least step that fires by bisection (21.5% up, 22.9% down). The spread over pixels is the threshold sigma of the 300-sample mismatch run at tt on this circuit (2.81% ON and 1.76% OFF, review runs below), applied as a normal distribution around the model's threshold.
 
 ![Contrast-response curve](plots/contrast_response.png)
 
