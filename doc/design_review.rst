@@ -51,7 +51,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
      - Counted in contrast rather than ln units, the mismatch budget left a 30-sample estimate near the 4.5% limit.
      - degrades margin
      - Comparator and amplifier PMOS at 4 um2, all three sinks at 12 um2.
-     - mismatch_on and mismatch_off at tt and ss_cold, 30 samples, extracted pixel. ``make review-mismatch`` ran 300 samples at tt and ss_cold on the first circuit's extracted pixel, all 600 complete once the threshold bench stopped each ramp at its first request: sigma 2.58% ON and 1.69% OFF at tt, 2.77% and 1.81% at ss_cold.
+     - mismatch_on and mismatch_off at tt and ss_cold, 30 samples, extracted pixel. ``make review-mismatch`` ran 300 samples at tt and ss_cold on the first circuit's extracted pixel, all 600 complete once the threshold bench stopped each ramp at its first request: sigma 2.58% ON and 1.69% OFF at tt, 2.77% and 1.81% at ss_cold. On the change detector referred to vss it gives 2.81% ON and 1.76% OFF at tt (300 samples) and 2.96% and 1.87% at ss_cold (299 of 300; one stopped with a simulator error, listed in ``signoff/pending``).
    * - DR-9
      - With one unit of Cc the photoreceptor's damping falls to about 0.5 at 10 to 20 nA.
      - degrades margin

@@ -236,7 +236,14 @@ Every step raised one request of its own polarity and none of the other, and no 
 
 OFF now agrees within 0.3%, inside the 0.5% that the design review allows, but ON differs by 0.70 to 0.73%, so this item stays open in `signoff/pending`. The first circuit read 0.9 to 1.3% apart. The crossed corners' runs of the same two ramps give 0.59 to 0.74% ON and 0.22 to 0.41% OFF. The ON first stage still swings n1 by about 0.5 V, partly through its 6/2 input's gate-drain capacitance, before the second stage trips (note on the ramp error).
 
-**Mismatch, 300 samples** (`make review-mismatch`, `signoff/bhinna_pixel.toml`). MISMATCH_TABLE
+**Mismatch, 300 samples** (`make review-mismatch`, `signoff/bhinna_pixel.toml`). All 300 samples ran at tt, and 299 at ss_cold: sample 35 at ss_cold stopped with ngspice's "timestep too small" at 20.1 us, just after the hold release, where the release enable snaps high. That failure stays open in `signoff/pending`. The figures of the samples that ran:
+
+| Corner | Samples | ON mean | ON sigma | OFF mean | OFF sigma | ON range | OFF range |
+|---|---|---|---|---|---|---|---|
+| tt | 300 | 25.0% | 2.81% | 23.5% | 1.76% | 17.7 to 32.3% | 16.9 to 28.3% |
+| ss_cold | 299 | 25.2% | 2.96% | 23.9% | 1.87% | 17.6 to 33.0% | 16.7 to 28.9% |
+
+Both sigmas are well inside 4.5%, and close to the 30-sample figures under Performance. Single samples reach 33.0% ON and 16.7% OFF, outside the window that the nominal thresholds must meet.
 
 **Photoreceptor noise** (`make review-noise`). An estimate from `.noise` at 1 nA, because ngspice has no periodic noise analysis and its devices are silent in transient. The photocurrent's shot noise is added by the bench. The output noise of vpr integrated from 1 Hz to 100 MHz, divided by vpr's move per e-fold of light, gives the rms contrast noise:
 
