@@ -302,4 +302,4 @@ A discharge of the switch's gate biased from vb_refr instead of vdiff was tried 
 
 ## Not met
 
-Two items stay open in `signoff/pending`, each with its figures: the OFF event's charge at the fast corners (1.44 pC at ff_cold, 1.33 pC at ff_hot, against 1 pC), and the ON threshold's agreement between the 1 ms and 3 ms ramps (0.70% at tt and 0.73% at ss_hot, against 0.5%, a review run).
+Four items stay open in `signoff/pending`, each with its figures: the OFF event's charge at the fast corners (1.44 pC at ff_cold, 1.33 pC at ff_hot, against 1 pC), the ON threshold's agreement between the 1 ms and 3 ms ramps (0.70% at tt and 0.73% at ss_hot, against 0.5%, a review run), one of the 300 mismatch samples at ss_cold that stopped with a simulator error (a review run), and the noise estimate of the amplifier's and comparators' inputs, which is not made yet.
