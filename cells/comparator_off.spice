@@ -2,8 +2,8 @@
 .subckt comparator_off vdd vss vdiff hold out vb_th
 
 * first stage
-* a sixth of the amplifier's W/L at its W, so it carries I_diff/6 at the reset
-* level and trips where that has risen to I_off
+* an eighteenth of the amplifier's W/L at its fingers' W, so it carries
+* I_diff/18 at the reset level and trips where that has risen to I_off
 XMin n1 vdiff vss vss sg13_hv_nmos w=2u l=12u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * the same size as its bias diode and the amplifier's load
 XMload n1 vb_th vdd vdd sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -2,8 +2,8 @@
 .subckt comparator_on vdd vss vdiff hold out vb_th
 
 * first stage
-* three times the amplifier's W/L at its L, so it carries 3 I_diff at the
-* reset level and trips where that has fallen to I_on
+* the amplifier's own device, so it carries I_diff at the reset level and
+* trips where that has fallen to I_on
 XMin n1 vdiff vss vss sg13_hv_nmos w=6u l=2u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * the same size as its bias diode and the amplifier's load
 XMload n1 vb_th vdd vdd sg13_hv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -10,9 +10,10 @@ XMhbp hold_b hold vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.8
 XMhbn hold_b hold vss vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * refractory node
-* Set by ack or hold, then run down on 0.3 of ib_refr, which makes the
-* refractory time about 1 us at 4 nA. The comparators must have recovered from
-* the last event before the release enable rises and opens the request gates.
+* Set by ack or hold, then run down on 0.3 of ib_refr, which keeps the release
+* enable low for about 1 us after ack falls at 4 nA. The comparators must have
+* recovered from the last event before the enable rises and opens the request
+* gates.
 XMrefack refr ack_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMrefhold refr hold_b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMrefr refr vb_refr vss vss sg13_hv_nmos w=0.3u l=4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -36,7 +37,7 @@ XMenfb refr enable vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u
 * so the release step, is then the same at every corner and refractory setting.
 XMrsth rst enable vdd vdd sg13_hv_pmos w=0.6u l=0.45u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMrsten rst enable rst_s vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 0.15 of the amplifier's W/L at its L
+* a twentieth of the amplifier's W/L at its L, 3 nA at the reset level
 XMdis rst_s vdiff vss vss sg13_hv_nmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ON request, gated by the release enable
