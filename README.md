@@ -55,7 +55,7 @@ The project's own rows hold what a chip needs of the pixel beyond the specificat
 
 The OFF event's charge misses its row at the fast corners and is listed in `signoff/pending` with its figures. So are the ON threshold's agreement between the 1 ms and 3 ms ramps (a review run, 0.70% against 0.5%), one of the 300 mismatch samples at ss_cold that stopped with a simulator error, and the noise estimate of the amplifier's and comparators' inputs, which is not made yet.
 
-In CI (`.ci/run` on a fresh clone, 86 CPU-minutes on 8 cores, 1328 s wall while review runs shared the machine) `signoff/pixel_layout.toml` ends SIGNOFF PASS and `signoff/bhinna_pixel.toml` ends SIGNOFF OPEN, with the OFF event's charge as its one open row. All five planted faults are caught: the hold shifter's true output used for hold (startup row, 12 to 14 glitches), the ON bias diode drawn half as long (the model's ON threshold, 38.8 to 42.6%), the floor of 8 dropped from the sequencer (18 failures of its bench), the Metal4 shield under C1 and C2 tied to vdd (supply row, two requests at every corner) and the MIMs drawn with the floating node on their top plates (LVS). Every pixel bench runs at all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). The datasheet (`doc/datasheet.md`) gives the least and greatest values, the model's parameters at each corner, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, rail and ground steps).
+In CI (`.ci/run` on a fresh clone, 1142 s wall and 102 CPU-minutes on 8 cores, over the 90 CPU-minutes budgeted, which `signoff/pending` lists) `signoff/pixel_layout.toml` ends SIGNOFF PASS and `signoff/bhinna_pixel.toml` ends SIGNOFF OPEN, with the OFF event's charge as its one open row. All five planted faults are caught: the hold shifter's true output used for hold (startup row, 12 to 14 glitches), the ON bias diode drawn half as long (the model's ON threshold, 38.8 to 42.6%), the floor of 8 dropped from the sequencer (18 failures of its bench), the Metal4 shield under C1 and C2 tied to vdd (supply row, two requests at every corner) and the MIMs drawn with the floating node on their top plates (LVS). Every pixel bench runs at all five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot). The datasheet (`doc/datasheet.md`) gives the least and greatest values, the model's parameters at each corner, and the recorded review runs outside CI (crossed corners, a second ramp rate, 300 mismatch samples, noise, phase margin, least count, rail and ground steps).
 
 ## Sign-off
 
