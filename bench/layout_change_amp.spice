@@ -4,7 +4,7 @@
 .include $ROOT/cells/bias_switch.spice
 
 * follower output seen through its own impedance, 3 mV up at 40 us
-* 3 mV moves vdiff by about 28 mV, inside the comparators' window.
+* 3 mV moves vdiff by about 24 mV, inside the comparators' window.
 Vsf_src sf_src 0 pwl(0 0.48 40u 0.48 40.1u 0.483)
 Rsf sf_src vsf 100k
 Csf vsf 0 20f
@@ -15,8 +15,9 @@ Rrst rst_src rst 10k
 
 Xamp vdd 0 vsf vdiff rst vb_diff change_amp
 
-* two comparator gates on vdiff
-Cload vdiff 0 10f
+* the two comparator inputs' gates (6/2 and 2/12) and the reset switch's
+* discharge gate on vdiff, weak inversion
+Cload vdiff 0 40f
 
 .tran 20n 70u
 .control
