@@ -80,11 +80,11 @@ The short bench gives the refractory time from ack falling to rst falling throug
 
 | Corner | Schematic (us) | Extracted layout (us) |
 |---|---|---|
-| tt | 4.62 | 5.51 |
-| ss_cold | 35.5 | 41.7 |
-| ff_hot | 1.37 | 1.69 |
+| tt | 4.53 | 5.42 |
+| ss_cold | 4.84 | 5.84 |
+| ff_hot | 4.02 | 4.75 |
 
-The bench holds vdiff at the amplifier's tt reset level (0.51 V) at every corner, so Mdis keeps its own threshold spread and the ss_cold figure is long. In the pixel vdiff sits at the amplifier's own reset level and Mdis carries about 0.15 of I_diff at every corner. At tt a third of the time is the crawl of refr until enable rises (1.55 us on the schematic, 1.95 us extracted) and the rest is rst's fall on Mdis (3.07 and 3.57 us). At ff_hot the crawl dominates. The wiring on rst (0.8 fF) and refr (1.7 fF) makes most of the 17 to 23% that the extraction adds.
+The bench takes vdiff from a 6/2 copy of the amplifier's NMOS held as a diode at I_diff (60 nA), so the discharge NMOS sees the reset level it sees in the pixel at every corner and carries a twentieth of I_diff. With vdiff held at a fixed 0.51 V instead, the first version of the bench gave 35.5 us at ss_cold and 1.37 us at ff_hot on the schematic, which measured the discharge device's own threshold spread. The wiring on rst (0.8 fF) and refr (1.7 fF) makes most of the 17 to 21% that the extraction adds.
 
 ## Marker past the bottom edge
 
