@@ -60,7 +60,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
    * - DR-10
      - Ratios from the formula ignore finite gain, the amplifier's capacitance beside C2 and the comparator's slewing, and put the ON threshold near the top of its window.
      - blocks threshold_on
-     - I_on and I_off come from the threshold bench at tt (60 nA and 7 nA against 20 nA).
+     - I_on and I_off come from the threshold bench at tt (29 nA and 26 nA against 60 nA in the amplifier).
      - threshold rows at every corner.
    * - R2-1
      - The start-up row ran the hardest shifter corner only while the sequencer held its outputs low, so no pull-down ever had to flip the pair there.
@@ -120,7 +120,7 @@ The plan was reviewed by working concrete cases through it before the circuit wa
    * - DR-20
      - An ON first stage on a few nA lags a slow ramp by sqrt(2 Q n UT / (I_on G tau)), which kept the 1 ms and 3 ms ramps 0.6 to 1.8% apart, and ratios computed with 317 mV of vdiff per ln unit put the thresholds off.
      - blocks the ramp agreement and the latency budget
-     - The ON input is three times the amplifier's W/L and carries 36 nA. The OFF input is a sixth, by a longer L. The ratios come from the threshold bench at tt with the release step folded in (note on the ratios of the change detector).
+     - The ON input is the amplifier's own size (6/2) and carries I_diff, 60 nA, at the reset level against its 29 nA load. The OFF input is an eighteenth of the amplifier's W/L (2/12), by a longer L. The ratios come from the threshold bench at tt with the release step folded in (note on the ratios of the change detector).
      - threshold at two ramp rates (``make review-ramp``) at tt and ss_hot; latency rows at every corner.
    * - DR-21
      - A vss step with the photodiode returned to the bench's ground pushes 0.6 fC through the feedback transistor, a light pulse that trips OFF, so the row would test the bench.

@@ -1,6 +1,6 @@
 # bhinna-pixel
 
-bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises an ON or OFF request when the log of the light on its photodiode moves by a set contrast (about 24%), and it does so within a few microseconds at 1 nA of photocurrent. The pixel runs from a 3.0 to 3.6 V rail on sg13_hv devices with cap_cmim capacitors. A small wake-up sequencer at 1.2 V switches its biases on and holds its change amplifier in reset until the photoreceptor has settled, so a whole array can be powered down between bursts and wake without false events.
+bhinna-pixel is one temporal-contrast pixel of a dynamic vision sensor on IHP SG13G2. It raises an ON or OFF request when the log of the light on its photodiode moves by a set contrast (about 24%), and it does so within a few microseconds at 1 nA of photocurrent. The pixel runs from a 3.0 to 3.6 V rail on sg13_hv devices with cap_cmim capacitors. A small wake-up sequencer at 1.2 V switches its biases on and holds its change amplifier in reset until the photoreceptor has settled, so a whole array can be powered down between bursts and, in steady light of 1 nA, wake without false events at every corner. In dim light (100 pA and below) at the fast hot corner it raises ON requests after arming with the default count, and at 10 pA even with the longest count (datasheet, Operation).
 
 ```
  pd ──► photoreceptor ──vpr──► source follower ──vsf──┤C1├─┬─► change amp ──vdiff──┬─► ON comparator  (on)    ──┐
@@ -32,7 +32,7 @@ The pixel core is drawn by Magic scripts in `layout/` (29.84 x 30.0 um). `signof
 | Wake request to armed, 1 nA | at most 100 us | 35.5 us | 35.5 us | wakeup bench, sequencer in Icarus |
 | Requests in the 50 us after arming | 0 | 0 | 0 | wakeup bench |
 | Active power at 1 nA and 3.3 V | at most 1.5 uW | 0.703 uW | (tt only) | power bench |
-| Power-down current, dark, 70 C | at most 5 nA (stretch) | 0.10 nA | 0.05 to 0.24 nA | powerdown bench |
+| Power-down current from vdd (the core alone), dark, 70 C | at most 5 nA (stretch) | 0.10 nA | 0.05 to 0.24 nA | powerdown bench |
 | Function errors, whole circuit | 0 | 0 | 0 | function bench, sequencer in Icarus |
 | Model latency against the transistors, twofold rise | within 20% | 5.1% | 4.1 to 6.0% | model bench, model and extracted |
 | Model latency against the transistors, twofold fall | within 20% | 0.05% | 0.05 to 0.72% | model bench, model and extracted |

@@ -41,16 +41,18 @@ The bench currents below set every figure on this page. The thresholds follow th
 | ib_pr | 50 nA | photoreceptor gain stage |
 | ib_cas | 50 nA | cascode gate, about 0.85 V at tt (scratch operating point of the bias switch, schematic) |
 | ib_sf | 20 nA | follower into C1 |
-| ib_diff | 20 nA | change amplifier, and through vdiff the switch gate's discharge |
-| ib_on | 36 nA | ON threshold, I_on against 3 I_diff in the ON input (6/2 against the amplifier's 2/2) |
-| ib_off | 35 nA | OFF threshold, I_off against I_diff/6 in the OFF input (2/12) |
+| ib_diff | 60 nA | change amplifier, and through vdiff the switch gate's discharge, which copies a twentieth of it |
+| ib_on | 29 nA | ON threshold, I_on against I_diff in the ON input (6/2, the amplifier's own size) |
+| ib_off | 26 nA | OFF threshold, I_off against I_diff/18 in the OFF input (2/12) |
 | ib_refr | 4 nA | refractory time (0.3 of it runs the refractory node down) |
 
 ## Operation
 
 **Wake-up.** The chip holds the sequencer's rst_n low until both supplies are valid. Both level shifters power up with their outputs low, so en stays low and hold, taken from the complement output of the hold_n shifter, stays high. A wake request passes the sequencer's two-flop synchroniser, bias_en rises, and hold_cycles cycles later hold_n rises. With the default count of 32 the pixel is armed 35.5 us after the wake request at every corner. A sampled low on wake returns the sequencer to reset at once.
 
-**Events.** A request is a four-phase handshake. The comparator trips, its request rises, and the array answers with ack. ack sets the refractory node, drops the request gates' enable, which takes the request down, and drives rst high, which closes the NMOS reset switch. vdiff returns to the reset level and the comparator recovers. ack must then fall. The refractory node runs down on 0.3 of ib_refr, the enable snaps high about 1 us later, and rst runs down on a copy of I_diff taken from vdiff, so the switch opens with the same edge rate over I_diff at every corner and every ib_refr. The release step of vdiff is then about +25 to +32 mV toward OFF, folded into the ratios, and it moves by less than 1 mV when ib_refr is halved or doubled. A pixel takes at most one event in about 5 us. hold sets the same node, so the release after a wake-up has the same step as the release after an event, and it holds both comparators' second stages, so that they rest high with nothing mid-rail in power-down.
+**Wake-up in dim light.** The pixel wakes without false events in steady light of 1 nA, the light of the wake-up rows, at every corner (wakeup bench). It does not in dim light at the fast hot corner. The photoreceptor leaves power-down far below its working level and climbs back on the photocurrent, which at ff_hot takes most of a millisecond at 10 pA. In scratch runs at ff_hot with the sequencer's RTL in the run, not kept in the project, the pixel raised ON requests after arming in steady 100 pA with the default count, and in steady 10 pA even with the longest count (255); tt stayed quiet in both. An array that wakes in light of 100 pA or less must expect such ON requests after arming. The specification holds wake-up at 1 nA and sets no row at 10 pA or 100 pA.
+
+**Events.** A request is a four-phase handshake. The comparator trips, its request rises, and the array answers with ack. ack sets the refractory node, drops the request gates' enable, which takes the request down, and drives rst high, which closes the NMOS reset switch. vdiff returns to the reset level and the comparator recovers. ack must then fall. The refractory node runs down on 0.3 of ib_refr, the enable snaps high about 1 us later, and rst runs down on a copy of I_diff taken from vdiff, so the switch opens with the same edge rate over I_diff at every corner and every ib_refr. The release step of vdiff is then +12.2 to +13.3 mV toward OFF over the five corners (Performance), folded into the ratios, and it moves by less than 1 mV when ib_refr is halved or doubled. A pixel takes at most one event in about 5 us. hold sets the same node, so the release after a wake-up has the same step as the release after an event, and it holds both comparators' second stages, so that they rest high with nothing mid-rail in power-down.
 
 **Acknowledge rule.** A request may fall before its ack arrives. This happens when hold rises (a power-down) or when the light turns back just past the threshold. The array's acknowledge must therefore return low whenever both requests are low, not only on a falling edge of the request it answered. An ack left high keeps the reset switch closed and the pixel blind. The benches' acknowledge rises 200 ns after either request and falls as soon as both are low.
 
@@ -104,7 +106,7 @@ From `signoff run signoff/bhinna_pixel.toml`. Least and greatest are over the fi
 | Wake request to armed, steady 1 nA, default count | at most 100 us | 35.5 us | 35.5 us | 35.5 us | extracted, sequencer in Icarus |
 | Requests in the 50 us after arming | 0 | 0 | 0 | 0 | extracted, sequencer in Icarus |
 | Active power at 1 nA, from vdd | at most 1.5 uW (tt) | 0.703 uW | | | extracted |
-| Power-down current at 70 C, dark (tt, ss_hot, ff_hot) | at most 5 nA | 0.10 nA | 0.05 nA | 0.24 nA | extracted |
+| Power-down current from vdd (the core alone), dark, 70 C (tt, ss_hot, ff_hot) | at most 5 nA | 0.10 nA | 0.05 nA | 0.24 nA | extracted |
 | Function bench errors | 0 | 0 | 0 | 0 | extracted, sequencer in Icarus |
 | Model latency against the transistors, twofold rise at 1 nA | within 20% | 5.1% | 4.1% | 6.0% | model and extracted |
 | Model latency against the transistors, twofold fall at 1 nA | within 20% | 0.05% | 0.05% | 0.72% | model and extracted |
@@ -115,6 +117,8 @@ From `signoff run signoff/bhinna_pixel.toml`. Least and greatest are over the fi
 | Worst setup slack, slow and fast corners, 5% derate, 10 ns clock | at least 0 | 6.01 ns | | | routed sequencer |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.096 ns | | | routed sequencer |
 | Routing, DRC and antenna violations | 0 | 0 | | | routed sequencer |
+
+The power-down row reads the current of vdd alone, the pixel core. The bias switch on vddp (less the bias currents) and the two level shifters' input stages on vddl also draw current in power-down; no bench of the project reads them, and an array's power-down budget must add them.
 
 **Rows of the project's own.** They hold what an array needs of the pixel beyond the specification: that it ignores its rails, draws no crowbar current when it fires, holds its stored level and releases the same way at every refractory setting. The first circuit's column is from the same benches on its extracted pixel at tt (the drift at its worst corner), run before it was replaced.
 

@@ -14,4 +14,4 @@
 
 **Fix.** The amplifier NMOS is 6/2, the same device as the ON input, and I_diff is 60 nA, so it runs at the same current density and the reset level, and with it the ratio to each comparator input, stays where it was. The switch gate's discharge is still 3 nA, so the dynamic part of the release step falls to a third: the step is now 15.1 to 15.8 mV (change_amp bench at tt, ss_cold and ff_cold, schematic). I_on and I_off were set again at tt, to 29 nA and 26 nA. Thirty samples at tt on the schematic then gave 2.22% ON and 1.57% OFF, against 3.32% and 2.21% before.
 
-The ON input is now the amplifier's own size, where the architecture (Equations and budgets) had it two to four times the amplifier's W/L. The point of that was to run the ON stage on 15 to 35 nA while the amplifier stays small, and I_diff at 60 nA gives the same: the ON input carries 60 nA at the reset level and its load 29 nA. The OFF input keeps the fingers' width of 2 um at a sixth of the amplifier's W/L. The price is 40 nA more in the amplifier, 0.70 uW in all at tt against the 0.6 uW budgeted, and an ON mismatch sigma of 2.67% at tt and 2.82% at ss_cold on the extracted pixel, against 2.5% budgeted at ss_cold.
+The ON input is now the amplifier's own size, where the architecture (Equations and budgets) had it two to four times the amplifier's W/L. The point of that was to run the ON stage on 15 to 35 nA while the amplifier stays small, and I_diff at 60 nA gives the same: the ON input carries 60 nA at the reset level and its load 29 nA. The OFF input keeps the fingers' width of 2 um and its 2/12, now an eighteenth of the amplifier's W/L. The price is 40 nA more in the amplifier, 0.70 uW in all at tt against the 0.6 uW budgeted, and an ON mismatch sigma of 2.67% at tt and 2.82% at ss_cold on the extracted pixel, against 2.5% budgeted at ss_cold.
