@@ -50,9 +50,9 @@ The bench currents below set every figure on this page. The thresholds follow th
 
 **Wake-up.** The chip holds the sequencer's rst_n low until both supplies are valid. Both level shifters power up with their outputs low, so en stays low and hold, taken from the complement output of the hold_n shifter, stays high. A wake request passes the sequencer's two-flop synchroniser, bias_en rises, and hold_cycles cycles later hold_n rises. With the default count of 32 the pixel is armed 35.5 us after the wake request at every corner. A sampled low on wake returns the sequencer to reset at once.
 
-**Wake-up in dim light.** The pixel wakes without false events in steady light of 1 nA, the light of the wake-up rows, at every corner (wakeup bench). It does not in dim light at the fast hot corner. The photoreceptor leaves power-down far below its working level and climbs back on the photocurrent, which at ff_hot takes most of a millisecond at 10 pA. In scratch runs at ff_hot with the sequencer's RTL in the run, not kept in the project, the pixel raised ON requests after arming in steady 100 pA with the default count, and in steady 10 pA even with the longest count (255); tt stayed quiet in both. An array that wakes in light of 100 pA or less must expect such ON requests after arming. The specification holds wake-up at 1 nA and sets no row at 10 pA or 100 pA.
+**Wake-up in dim light.** The pixel wakes without false events in steady light of 1 nA, the light of the wake-up rows, at every corner (wakeup bench in `signoff run signoff/bhinna_pixel.toml`, extracted pixel). It does not in dim light at the fast hot corner. In scratch runs at ff_hot with the sequencer's RTL in the run, not kept in the project, so their netlist view is not recorded here, the pixel raised ON requests after arming in steady 100 pA with the default count, and in steady 10 pA even with the longest count (255); tt stayed quiet in both. The photoreceptor leaves power-down far below its working level and climbs back on the photocurrent, which in those runs at 10 pA took most of a millisecond. An array that wakes in light of 100 pA or less must expect such ON requests after arming. The specification holds wake-up at 1 nA and sets no row at 10 pA or 100 pA.
 
-**Events.** A request is a four-phase handshake. The comparator trips, its request rises, and the array answers with ack. ack sets the refractory node, drops the request gates' enable, which takes the request down, and drives rst high, which closes the NMOS reset switch. vdiff returns to the reset level and the comparator recovers. ack must then fall. The refractory node runs down on 0.3 of ib_refr, the enable snaps high about 1 us later, and rst runs down on a copy of I_diff taken from vdiff, so the switch opens with the same edge rate over I_diff at every corner and every ib_refr. The release step of vdiff is then +12.2 to +13.3 mV toward OFF over the five corners (Performance), folded into the ratios, and it moves by less than 1 mV when ib_refr is halved or doubled. A pixel takes at most one event in about 5 us. hold sets the same node, so the release after a wake-up has the same step as the release after an event, and it holds both comparators' second stages, so that they rest high with nothing mid-rail in power-down.
+**Events.** A request is a four-phase handshake. The comparator trips, its request rises, and the array answers with ack. ack sets the refractory node, drops the request gates' enable, which takes the request down, and drives rst high, which closes the NMOS reset switch. vdiff returns to the reset level and the comparator recovers. ack must then fall. The refractory node runs down on 0.3 of ib_refr, the enable snaps high about 1 us later, and rst runs down on a copy of I_diff taken from vdiff, so the switch opens with the same edge rate over I_diff at every corner and every ib_refr. The release step of vdiff is then +12.2 to +13.3 mV toward OFF over the five corners (model bench's chain deck, extracted, Performance), folded into the ratios, and it moves by at most 0.13 mV when ib_refr is halved or doubled (release bench, extracted, Rows of the project's own). A pixel takes at most one event in about 5 us. hold sets the same node, so the release after a wake-up has the same step as the release after an event, and it holds both comparators' second stages, so that they rest high with nothing mid-rail in power-down.
 
 **Acknowledge rule.** A request may fall before its ack arrives. This happens when hold rises (a power-down) or when the light turns back just past the threshold. The array's acknowledge must therefore return low whenever both requests are low, not only on a falling edge of the request it answered. An ack left high keeps the reset switch closed and the pixel blind. The benches' acknowledge rises 200 ns after either request and falls as soon as both are low.
 
